@@ -1,0 +1,3 @@
+"""Offset-trimmed read buffer sizing tool."""
+
+__version__ = "0.1.0"

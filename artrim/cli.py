@@ -1,0 +1,83 @@
+"""artrim command line."""
+
+import argparse
+import sys
+
+from artrim import cells, spec
+from artrim.layout.primitives import LayoutError
+from artrim.layout.tech import TechError
+from artrim.layout.trimpair import PairSize
+from artrim.schematic import NetlistError
+
+REFUSALS = (spec.SpecError, cells.CellError, NetlistError, LayoutError, TechError)
+
+
+def parse_pair(text):
+    """W/L/fingers of the input pair in um, for example 40/1/4."""
+    try:
+        width, length, fingers = text.split("/")
+        return PairSize(width=round(float(width) * 1000), length=round(float(length) * 1000),
+                        fingers=int(fingers))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"--pair takes W/L/fingers in um, such as 40/1/4, not {text}")
+
+
+def parser():
+    result = argparse.ArgumentParser(prog="artrim", description="Sizing tool for offset-trimmed read buffers.")
+    result.add_argument("--spec", default="spec.toml", help="the tool's input (default spec.toml)")
+    result.add_argument("--build", default="build", help="folder for built files (default build)")
+    commands = result.add_subparsers(dest="command", required=True)
+
+    check = commands.add_parser("spec", help="read the specification and compare it with the locked limits")
+    check.add_argument("--limits", default="signoff/trimbuf.limits.toml")
+
+    for name, text in (("netlist", "render schematics and netlist them with xschem"),
+                       ("layout", "draw layouts into GDS")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("cells", nargs="*", default=list(cells.CELLS), help="cells (default all)")
+        command.add_argument("--pair", type=parse_pair, help="input pair W/L/fingers in um, such as 40/1/4")
+    return result
+
+
+def show_spec(specification, limits):
+    differences = spec.compare_with_limits(specification, limits)
+    kinds = {}
+    for row in specification.rows:
+        kinds[row.kind] = kinds.get(row.kind, 0) + 1
+    print(f"block {specification.block} on {specification.kit}")
+    print(f"supply {specification.supply_min} V to {specification.supply_max} V, "
+          f"read levels {', '.join(f'{level * 1000:g} mV' for level in specification.read_levels)}")
+    for case in specification.load_cases.values():
+        print(f"load {case.name}: {case.resistance:.6g} Ohm and {case.capacitance * 1e12:g} pF")
+    print(f"corners {', '.join(corner.name for corner in specification.corners)}")
+    print(f"rows {', '.join(f'{count} {kind}' for kind, count in kinds.items())}")
+    for line in differences:
+        print(f"differs: {line}")
+    if differences:
+        print(f"spec.toml differs from {limits} in {len(differences)} places")
+        return 1
+    print(f"spec.toml equals {limits}")
+    return 0
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        specification = spec.load_spec(args.spec)
+        if args.command == "spec":
+            return show_spec(specification, args.limits)
+
+        # check every size before writing anything
+        sizes = {}
+        for name in args.cells:
+            entry = cells.cell(name)
+            sizes[name] = args.pair if name == "trimpair" and args.pair else entry.size
+            sizes[name].check()
+
+        build = cells.build_netlist if args.command == "netlist" else cells.build_layout
+        for name, size in sizes.items():
+            print(f"{name}: wrote {build(name, args.build, size)}")
+        return 0
+    except REFUSALS as error:
+        print(f"artrim: {error}", file=sys.stderr)
+        return 1

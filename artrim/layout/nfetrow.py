@@ -1,0 +1,74 @@
+"""Test row of nfet_01v8 fingers."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from artrim.layout.primitives import (
+    BUS_HEIGHT, BUS_SPACE, STRIP_WIDTH, Box, Canvas, LayoutError, bounding, drop, guard_ring,
+    horizontal_bus, mos_row, poly_contact_row,
+)
+from artrim.layout.tech import GRID, load_tech
+
+PORTS = ("G", "D", "S", "VSS")
+CONTACT_GAP = 200
+BUS_CLEARANCE = 600
+RING_CLEARANCE = 600
+
+
+@dataclass(frozen=True)
+class RowSize:
+    """Total width and length in nm, and the number of fingers."""
+
+    width: int = 4000
+    length: int = 150
+    fingers: int = 2
+
+    def check(self):
+        if self.fingers < 2 or self.fingers % 2:
+            raise LayoutError(f"fingers must be even for sources at both ends, not {self.fingers}")
+        if self.width % (self.fingers * GRID):
+            raise LayoutError(f"width {self.width} nm does not split into {self.fingers} fingers on the "
+                              f"{GRID} nm grid")
+
+    @property
+    def finger_width(self):
+        return self.width // self.fingers
+
+
+def draw(size=RowSize(), tech=None):
+    size.check()
+    tech = tech or load_tech()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("nfetrow")
+    canvas = Canvas(layout, cell, tech)
+
+    # fingers and gate contacts
+    row = mos_row(canvas, "nfet", 0, 0, size.finger_width, size.length, size.fingers)
+    strap = poly_contact_row(canvas, row, row.diff.y2 + CONTACT_GAP)
+    device = bounding([row.diff, strap])
+
+    # buses
+    buses = {}
+    y = device.y1 - BUS_CLEARANCE - BUS_HEIGHT
+    for name in ("D", "S"):
+        buses[name] = horizontal_bus(canvas, device.x1, device.x2, y)
+        y -= BUS_HEIGHT + BUS_SPACE
+    buses["G"] = horizontal_bus(canvas, device.x1, device.x2, device.y2 + BUS_CLEARANCE)
+
+    # drops
+    last = len(row.strips) - 1
+    for index, strip in enumerate(row.strips):
+        net = "S" if index in (0, last) or (index - 1) % 2 == 0 else "D"
+        drop(canvas, strip, buses[net])
+    center = strap.center_x
+    drop(canvas, Box(center - STRIP_WIDTH // 2, strap.y1, center + STRIP_WIDTH // 2, strap.y2), buses["G"])
+
+    # guard ring and ports
+    inside = bounding(buses.values()).union(device).grown(RING_CLEARANCE)
+    ring = guard_ring(canvas, inside, "p")
+    for name, bus in buses.items():
+        canvas.pin("met2", Box(bus.x1, bus.y1, bus.x1 + BUS_HEIGHT, bus.y2), name)
+    canvas.pin("met1", Box(ring.x1, inside.y1, inside.x1, inside.y1 + 410), "VSS")
+    return layout, cell
