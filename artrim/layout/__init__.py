@@ -1,0 +1,1 @@
+"""Layouts drawn with klayout.db."""
