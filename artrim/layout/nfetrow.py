@@ -5,10 +5,10 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from artrim.layout.primitives import (
-    BUS_HEIGHT, BUS_SPACE, STRIP_WIDTH, Box, Canvas, LayoutError, bounding, drop, guard_ring,
-    horizontal_bus, mos_row, poly_contact_row,
+    BUS_HEIGHT, BUS_SPACE, STRIP_WIDTH, Box, Canvas, LayoutError, bounding, check_split, column_net, drop,
+    horizontal_bus, mos_row, poly_contact_row, ring_and_ports,
 )
-from artrim.layout.tech import GRID, load_tech
+from artrim.layout.tech import load_tech
 
 PORTS = ("G", "D", "S", "VSS")
 CONTACT_GAP = 200
@@ -27,9 +27,7 @@ class RowSize:
     def check(self):
         if self.fingers < 2 or self.fingers % 2:
             raise LayoutError(f"fingers must be even for sources at both ends, not {self.fingers}")
-        if self.width % (self.fingers * GRID):
-            raise LayoutError(f"width {self.width} nm does not split into {self.fingers} fingers on the "
-                              f"{GRID} nm grid")
+        check_split(self.width, self.fingers)
 
     @property
     def finger_width(self):
@@ -60,15 +58,9 @@ def draw(size=RowSize(), tech=None):
     # drops
     last = len(row.strips) - 1
     for index, strip in enumerate(row.strips):
-        net = "S" if index in (0, last) or (index - 1) % 2 == 0 else "D"
-        drop(canvas, strip, buses[net])
+        drop(canvas, strip, buses[column_net(index, last, "D")])
     center = strap.center_x
     drop(canvas, Box(center - STRIP_WIDTH // 2, strap.y1, center + STRIP_WIDTH // 2, strap.y2), buses["G"])
 
-    # guard ring and ports
-    inside = bounding(buses.values()).union(device).grown(RING_CLEARANCE)
-    ring = guard_ring(canvas, inside, "p")
-    for name, bus in buses.items():
-        canvas.pin("met2", Box(bus.x1, bus.y1, bus.x1 + BUS_HEIGHT, bus.y2), name)
-    canvas.pin("met1", Box(ring.x1, inside.y1, inside.x1, inside.y1 + 410), "VSS")
+    ring_and_ports(canvas, buses, device, RING_CLEARANCE)
     return layout, cell

@@ -292,6 +292,29 @@ def guard_ring(canvas, inside, kind="p"):
     return outer
 
 
+def check_split(width, fingers):
+    """Refuse a total width that does not split into equal fingers on the grid."""
+    if width % (fingers * GRID):
+        raise LayoutError(f"width {width} nm does not split into {fingers} fingers on the {GRID} nm grid")
+
+
+def column_net(index, last, drain):
+    """Net of a source or drain column: the outer dummy columns and every other inner one are the source."""
+    if index in (0, last) or (index - 1) % 2 == 0:
+        return "S"
+    return drain
+
+
+def ring_and_ports(canvas, buses, content, clearance):
+    """Close a cell with a p+ guard ring tied to VSS, and label each bus at its left end."""
+    inside = bounding(buses.values()).union(content).grown(clearance)
+    ring = guard_ring(canvas, inside, "p")
+    for name, bus in buses.items():
+        canvas.pin("met2", Box(bus.x1, bus.y1, bus.x1 + BUS_HEIGHT, bus.y2), name)
+    canvas.pin("met1", Box(ring.x1, inside.y1, inside.x1, inside.y1 + RING_WIDTH), "VSS")
+    return ring
+
+
 def horizontal_bus(canvas, x1, x2, y):
     return canvas.rect("met2.drawing", Box(x1, y, x2, y + BUS_HEIGHT))
 

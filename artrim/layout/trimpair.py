@@ -5,10 +5,10 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from artrim.layout.primitives import (
-    BUS_HEIGHT, BUS_SPACE, STRIP_WIDTH, Box, Canvas, LayoutError, bounding, drop, guard_ring,
-    horizontal_bus, mos_row, nwell_with_tap, poly_contact_row,
+    BUS_HEIGHT, BUS_SPACE, STRIP_WIDTH, Box, Canvas, LayoutError, bounding, check_split, column_net, drop,
+    horizontal_bus, mos_row, nwell_with_tap, poly_contact_row, ring_and_ports,
 )
-from artrim.layout.tech import GRID, load_tech
+from artrim.layout.tech import load_tech
 
 ORDER = "ABBA"
 PORTS = ("G_A", "G_B", "D_A", "D_B", "S", "BODYA", "BODYB", "VSS")
@@ -32,9 +32,7 @@ class PairSize:
         if self.fingers < 4 or self.fingers % 4:
             raise LayoutError(f"fingers must be a multiple of 4 for sources at both ends of each "
                               f"group of an ABBA pair, not {self.fingers}")
-        if self.width % (self.fingers * GRID):
-            raise LayoutError(f"width {self.width} nm does not split into {self.fingers} fingers on the "
-                              f"{GRID} nm grid")
+        check_split(self.width, self.fingers)
 
     @property
     def finger_width(self):
@@ -43,13 +41,6 @@ class PairSize:
     @property
     def group_fingers(self):
         return self.fingers // 2
-
-
-def column_net(index, last, device):
-    """Net of a source or drain column: outer dummy columns and every other inner one are the source."""
-    if index in (0, last) or (index - 1) % 2 == 0:
-        return "S"
-    return f"D_{device}"
 
 
 def draw(size=PairSize(), tech=None):
@@ -93,19 +84,14 @@ def draw(size=PairSize(), tech=None):
     for device, row, strap, well, pads in groups:
         last = len(row.strips) - 1
         for index, strip in enumerate(row.strips):
-            drop(canvas, strip, buses[column_net(index, last, device)])
+            drop(canvas, strip, buses[column_net(index, last, f"D_{device}")])
         for pad in pads:
             drop(canvas, pad, buses[f"BODY{device}"])
         center = strap.center_x
         riser = Box(center - STRIP_WIDTH // 2, strap.y1, center + STRIP_WIDTH // 2, strap.y2)
         drop(canvas, riser, buses[f"G_{device}"])
 
-    # guard ring and ports
-    inside = bounding(buses.values()).union(wells).grown(RING_CLEARANCE)
-    ring = guard_ring(canvas, inside, "p")
-    for name, bus in buses.items():
-        canvas.pin("met2", Box(bus.x1, bus.y1, bus.x1 + BUS_HEIGHT, bus.y2), name)
-    canvas.pin("met1", Box(ring.x1, inside.y1, inside.x1, inside.y1 + 410), "VSS")
+    ring_and_ports(canvas, buses, wells, RING_CLEARANCE)
     return layout, cell
 
 
