@@ -10,10 +10,10 @@ back to the case it guards, and to see which findings are still open.
 Findings DR1 to DR12 keep the numbers of the Design review of the trimbuf plan.
 R2-1 is a case from a later review of the same plan.
 
-So far only the input pair cell trimpair and the test that holds spec.toml
-equal to the locked limits are built. No finding concerns either of them, so
-each entry names the row or test that will cover it and says that it is not
-built yet.
+So far only the input pair cell trimpair, the test row nfetrow and the test
+that holds spec.toml equal to the locked limits are built. No finding concerns
+any of them, so each entry names the row or test that will cover it and says
+that it is not built yet.
 
 Findings
 --------

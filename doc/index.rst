@@ -1,0 +1,63 @@
+artrim user guide
+=================
+
+artrim sizes offset-trimmed read buffers for crossbar memory rows and proves
+them on one SKY130 block, trimbuf. The block is a PMOS-input two-stage buffer
+that drives one row line to a read level of 50 mV or 300 mV. Its input offset
+is trimmed through the n-well body of one input device by a three-stage
+resistor ladder under a 12-bit code.
+
+The guide has three more pages. Input pair trimpair describes the first cell
+of the block, Layout primitives the shapes it is drawn from, and Design review
+findings the cases that the plan's review found, with the test that covers
+each.
+
+How the tool works
+------------------
+
+Each step of the tool reads files and writes files, and make chains the steps.
+Every step first reads ``spec.toml``. A missing, garbled or out-of-range
+specification stops the step with a message that names the file and the key,
+and nothing is written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - Result
+   * - ``python -m artrim spec``
+     - Prints the specification and compares it with the locked limits in
+       ``signoff/trimbuf.limits.toml``. It fails on any difference in a row,
+       a limit, a unit or a corner.
+   * - ``python -m artrim netlist [CELL ...]``
+     - Renders each cell's Jinja2 template to an xschem schematic in
+       ``build/xschem/`` and netlists it with xschem and the kit's xschemrc to
+       ``build/netlist/CELL.spice``, as a subcircuit in LVS form.
+   * - ``python -m artrim layout [CELL ...]``
+     - Draws each cell with klayout.db into ``build/gds/CELL.gds``.
+
+Both build commands take ``--pair W/L/fingers`` in um for the input pair, for
+example ``--pair 40/1/4``. Every size is checked before anything is written.
+
+The specification
+-----------------
+
+``spec.toml`` holds the supply range of 1.62 V to 1.98 V, the bias current,
+the two read levels, the row load and its two cases, the five corners and
+every row of the specification. The load is four memory cells in parallel to
+ground, each 13.7 kOhm in its low-resistance state or 845.9 kOhm in its
+high-resistance state, with 2 pF of line capacitance. Each row carries its
+kind. A binding row sets a figure that the design must meet, an invariant row
+states a property that must hold whatever the sizes, and a stretch row is a
+goal that gates nothing. The tests hold every row, limit, unit and corner
+equal to the locked limits.
+
+Sign-off
+--------
+
+``make signoff`` builds the netlists and layouts and runs
+``signoff run signoff/trimbuf.toml``. Only a last line of ``SIGNOFF PASS`` is
+signed off. A last line of ``SIGNOFF OPEN`` means that everything that failed
+stands in ``signoff/pending``, the list of rows, cells and faults that are not
+built or not met yet. CI prints that list at its end.
