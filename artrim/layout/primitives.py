@@ -9,6 +9,7 @@ from artrim.layout.tech import GRID
 COLUMN = 420
 TAP_HEIGHT = 410
 RING_WIDTH = 410
+TAP_PAD = 420
 BUS_HEIGHT = 400
 BUS_SPACE = 300
 STRIP_WIDTH = 340
@@ -202,7 +203,7 @@ def poly_contact_row(canvas, row, y):
     share one net.
     """
     rules = canvas.tech.rules
-    if y - row.diff.y2 < rules["licon.9"] - rules["li.5"]:
+    if y - row.diff.y2 < rules["licon.9"] - rules["licon.8a"]:
         raise LayoutError("gate contacts sit too close to the diffusion")
     enclosure = rules["licon.8a"]
     contacts = []
@@ -252,8 +253,8 @@ def nwell_with_tap(canvas, inside, tap_y, tap_extension, margin=300):
     li = canvas.rect("li1.drawing", Box(licon.x1 - rules["li.5"], licon.y1, licon.x2 + rules["li.5"], licon.y2))
 
     pads = []
-    for left in (li.x1, li.x2 - 420):
-        mcon = canvas.mcons(Box(left, li.y1, left + 420, li.y2))
+    for left in (li.x1, li.x2 - TAP_PAD):
+        mcon = canvas.mcons(Box(left, li.y1, left + TAP_PAD, li.y2))
         pads.append(canvas.rect("met1.drawing", Box(mcon.x1 - rules["m1.5"], mcon.y1 - rules["m1.4"],
                                                      mcon.x2 + rules["m1.5"], mcon.y2 + rules["m1.4"])))
     well = canvas.rect("nwell.drawing", inside.union(tap).grown(margin))

@@ -5,8 +5,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from artrim.layout.primitives import (
-    BUS_HEIGHT, BUS_SPACE, STRIP_WIDTH, Box, Canvas, LayoutError, bounding, check_split, column_net, drop,
-    horizontal_bus, mos_row, nwell_with_tap, poly_contact_row, ring_and_ports,
+    BUS_HEIGHT, BUS_SPACE, STRIP_WIDTH, TAP_HEIGHT, Box, Canvas, LayoutError, bounding, check_split,
+    column_net, drop, horizontal_bus, mos_row, nwell_with_tap, poly_contact_row, ring_and_ports,
 )
 from artrim.layout.tech import load_tech
 
@@ -60,7 +60,7 @@ def draw(size=PairSize(), tech=None):
         contact_y = row.diff.y2 + CONTACT_GAP
         strap = poly_contact_row(canvas, row, contact_y)
         inside = Box(row.diff.x1, row.diff.y1, row.diff.x2, strap.y2 + CONTACT_GAP)
-        tap_y = row.diff.y1 - TAP_GAP - 410
+        tap_y = row.diff.y1 - TAP_GAP - TAP_HEIGHT
         well, tap, pads = nwell_with_tap(canvas, inside, tap_y, TAP_EXTENSION, WELL_MARGIN)
         groups.append((device, row, strap, well, pads))
         x = well.x2 + spacing + WELL_MARGIN + TAP_EXTENSION
