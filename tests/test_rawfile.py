@@ -1,0 +1,69 @@
+"""Raw file reader tests."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from artrim import rawfile
+
+CASE = Path(__file__).resolve().parent / "cases" / "raw" / "plots.raw"
+
+
+def altered(tmp_path, old, new):
+    data = CASE.read_bytes()
+    assert data.count(old) == 1, f"{old!r} is not unique in {CASE.name}"
+    path = tmp_path / CASE.name
+    path.write_bytes(data.replace(old, new))
+    return path
+
+
+def test_reads_real_and_complex_plots():
+    plots = rawfile.read(CASE)
+    assert [plot.name for plot in plots] == ["DC transfer characteristic", "AC Analysis"]
+
+    # divider of 1k over 3k
+    sweep = plots[0]
+    assert np.allclose(sweep["v(v-sweep)"], [0, 0.25, 0.5, 0.75, 1])
+    assert np.allclose(sweep["v(out)"], 0.75 * sweep["v(in)"])
+    assert np.allclose(sweep["i(vin)"], -sweep["v(in)"] / 4e3)
+
+    # pole at 1/(2 pi 750 Ohm 1 nF)
+    ac = plots[1]
+    frequency = ac["frequency"].real
+    expected = 0.75 / (1 + 2j * np.pi * frequency * 750 * 1e-9)
+    assert np.iscomplexobj(ac["v(out)"])
+    assert np.allclose(ac["v(out)"], expected, rtol=1e-6)
+
+
+def test_missing_vector_is_named():
+    with pytest.raises(rawfile.RawError, match="no vector v\\(nowhere\\)"):
+        rawfile.read(CASE)[0]["v(nowhere)"]
+
+
+def test_missing_and_empty_files_fail(tmp_path):
+    with pytest.raises(rawfile.RawError, match="cannot read"):
+        rawfile.read(tmp_path / "absent.raw")
+    empty = tmp_path / "empty.raw"
+    empty.write_bytes(b"")
+    with pytest.raises(rawfile.RawError, match="holds no plot"):
+        rawfile.read(empty)
+
+
+def test_cut_off_data_fails(tmp_path):
+    path = tmp_path / CASE.name
+    path.write_bytes(CASE.read_bytes()[:-8])
+    with pytest.raises(rawfile.RawError, match="cut off"):
+        rawfile.read(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (b"Plotname: AC Analysis", b"Plotnam: AC Analysis", "unexpected header line"),
+    (b"Flags: real", b"Flags: other", "neither real nor complex"),
+    (b"No. Points: 5", b"No. Points: five", "point count"),
+    (b"\t0\tv(v-sweep)", b"\t1\tv(v-sweep)", "not variable 0"),
+    (b"No. Variables: 4\nNo. Points: 5", b"No. Variables: 3\nNo. Points: 5", "expected Binary"),
+])
+def test_garbled_headers_fail(tmp_path, old, new, message):
+    with pytest.raises(rawfile.RawError, match=message):
+        rawfile.read(altered(tmp_path, old, new))
