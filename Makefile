@@ -8,8 +8,10 @@ INSTALLED := $(BUILD)/.installed
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
+TABLES := $(BUILD)/tables/.swept
+TABLE_SOURCES := artrim/tables.py artrim/lookup.py artrim/rawfile.py templates/sweep.sp.j2 spec.toml
 
-.PHONY: all install netlist gds spec signoff test clean
+.PHONY: all install netlist gds tables figures spec signoff test clean
 
 all: netlist gds
 
@@ -30,13 +32,24 @@ $(BUILD)/netlist/%.spice: templates/%.sch.j2 templates/cell.sch.j2 $(SOURCES) | 
 $(BUILD)/gds/%.gds: $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m artrim --build $(BUILD) layout $*
 
+tables: $(TABLES)
+
+$(TABLES): $(TABLE_SOURCES) | $(INSTALLED)
+	$(PYTHON) -m artrim --build $(BUILD) tables
+	touch $@
+
+figures: doc/figures/pfet_01v8_tables.png
+
+doc/figures/pfet_01v8_tables.png: $(TABLES) artrim/figures.py
+	$(PYTHON) -m artrim --build $(BUILD) figures
+
 spec: $(INSTALLED)
 	$(PYTHON) -m artrim spec
 
 signoff: netlist gds
 	signoff run signoff/trimbuf.toml
 
-test: $(INSTALLED)
+test: $(TABLES)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -2,14 +2,15 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from artrim import cells, spec
+from artrim import cells, figures, lookup, spec, tables
 from artrim.layout.primitives import LayoutError
 from artrim.layout.tech import TechError
 from artrim.layout.trimpair import PairSize
 from artrim.schematic import NetlistError
 
-REFUSALS = (spec.SpecError, cells.CellError, NetlistError, LayoutError, TechError)
+REFUSALS = (spec.SpecError, cells.CellError, NetlistError, LayoutError, TechError, lookup.TableError)
 
 
 def parse_pair(text):
@@ -36,6 +37,13 @@ def parser():
         command = commands.add_parser(name, help=text)
         command.add_argument("cells", nargs="*", default=list(cells.CELLS), help="cells (default all)")
         command.add_argument("--pair", type=parse_pair, help="input pair W/L/fingers in um, such as 40/1/4")
+
+    sweep = commands.add_parser("tables", help="sweep nfet_01v8 and pfet_01v8 into gm/ID tables and check them")
+    sweep.add_argument("--jobs", type=int, help="ngspice runs at a time (default the cores available)")
+    sweep.add_argument("--check-only", action="store_true", help="check the tables already built")
+
+    figures = commands.add_parser("figures", help="draw the figures of the user guide from the tables")
+    figures.add_argument("--output", default="doc/figures", help="folder of the figures (default doc/figures)")
     return result
 
 
@@ -60,12 +68,44 @@ def show_spec(specification, limits):
     return 0
 
 
+def check_tables(specification, folder):
+    breaches = 0
+    for device in lookup.DEVICES:
+        for corner in specification.corners:
+            table = lookup.load(folder, device, corner.name, specification)
+            name = f"{device} {corner.name}"
+            if device == "pfet_01v8":
+                values, _ = tables.body_effect(table)
+                print(f"check: {name}: gmb/gm {' '.join(f'{value:.4f}' for value in values)} at "
+                      f"{', '.join(f'{body * 1000:g}' for body in tables.TRIM_BODIES)} mV reverse bias")
+            largest, where = tables.weak_inversion(table)
+            place = ", ".join(f"{axis} {value:g}" for axis, value in where.items())
+            slope_factor = 1 / (largest * tables.thermal_voltage(table))
+            print(f"check: {name}: gm/ID at most {largest:.2f} /V at {place}, a slope factor of "
+                  f"{slope_factor:.3f}; 1/(n UT) is {tables.subthreshold_bound(table):.2f} /V "
+                  f"at n = {tables.SLOPE_FACTOR:g}")
+            for line in tables.check(table):
+                print(f"check: {name}: {line}")
+                breaches += 1
+    print(f"check: {breaches} breaches")
+    return 1 if breaches else 0
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
         specification = spec.load_spec(args.spec)
         if args.command == "spec":
             return show_spec(specification, args.limits)
+        if args.command == "tables":
+            folder = Path(args.build) / "tables"
+            if not args.check_only:
+                tables.sweep(specification, folder, args.jobs)
+            return check_tables(specification, folder)
+        if args.command == "figures":
+            for path in figures.draw(specification, Path(args.build) / "tables", args.output):
+                print(f"figures: wrote {path}")
+            return 0
 
         # check every size before writing anything
         sizes = {}
