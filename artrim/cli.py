@@ -38,12 +38,12 @@ def parser():
         command.add_argument("cells", nargs="*", default=list(cells.CELLS), help="cells (default all)")
         command.add_argument("--pair", type=parse_pair, help="input pair W/L/fingers in um, such as 40/1/4")
 
-    sweep = commands.add_parser("tables", help="sweep nfet_01v8 and pfet_01v8 into gm/ID tables and check them")
-    sweep.add_argument("--jobs", type=int, help="ngspice runs at a time (default the cores available)")
-    sweep.add_argument("--check-only", action="store_true", help="check the tables already built")
+    table_command = commands.add_parser("tables", help="sweep nfet_01v8 and pfet_01v8 into gm/ID tables and check them")
+    table_command.add_argument("--jobs", type=int, help="ngspice runs at a time (default the cores available)")
+    table_command.add_argument("--check-only", action="store_true", help="check the tables already built")
 
-    figures = commands.add_parser("figures", help="draw the figures of the user guide from the tables")
-    figures.add_argument("--output", default="doc/figures", help="folder of the figures (default doc/figures)")
+    figure_command = commands.add_parser("figures", help="draw the figures of the user guide from the tables")
+    figure_command.add_argument("--output", default="doc/figures", help="folder of the figures (default doc/figures)")
     return result
 
 
@@ -74,19 +74,18 @@ def check_tables(specification, folder):
         for corner in specification.corners:
             table = lookup.load(folder, device, corner.name, specification)
             name = f"{device} {corner.name}"
-            if device == "pfet_01v8":
-                values, _ = tables.body_effect(table)
-                print(f"check: {name}: gmb/gm {' '.join(f'{value:.4f}' for value in values)} at "
+            checked = tables.check(table)
+            if checked.body_effect is not None:
+                print(f"check: {name}: gmb/gm {' '.join(f'{value:.4f}' for value in checked.body_effect)} at "
                       f"{', '.join(f'{body * 1000:g}' for body in tables.TRIM_BODIES)} mV reverse bias")
-            largest, where = tables.weak_inversion(table)
-            place = ", ".join(f"{axis} {value:g}" for axis, value in where.items())
-            slope_factor = 1 / (largest * tables.thermal_voltage(table))
-            print(f"check: {name}: gm/ID at most {largest:.2f} /V at {place}, a slope factor of "
+            place = ", ".join(f"{axis} {value:g}" for axis, value in checked.where.items())
+            slope_factor = 1 / (checked.largest * tables.thermal_voltage(table))
+            print(f"check: {name}: gm/ID at most {checked.largest:.2f} /V at {place}, a slope factor of "
                   f"{slope_factor:.3f}; 1/(n UT) is {tables.subthreshold_bound(table):.2f} /V "
                   f"at n = {tables.SLOPE_FACTOR:g}")
-            for line in tables.check(table):
+            for line in checked.breaches:
                 print(f"check: {name}: {line}")
-                breaches += 1
+            breaches += len(checked.breaches)
     print(f"check: {breaches} breaches")
     return 1 if breaches else 0
 

@@ -194,7 +194,12 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def sweep(specification, folder, jobs=None, devices=DEVICES, report=print):
+def say(line):
+    """Print a progress line at once, also into a log file."""
+    print(line, flush=True)
+
+
+def sweep(specification, folder, jobs=None, devices=DEVICES, report=say):
     """Every device at every corner of the specification, one ngspice process per length."""
     if shutil.which("ngspice") is None:
         raise TableError("ngspice is not on PATH")
@@ -283,18 +288,24 @@ def subthreshold_bound(table, slope_factor=SLOPE_FACTOR):
     return 1 / (slope_factor * thermal_voltage(table))
 
 
+@dataclass(frozen=True)
+class Checked:
+    body_effect: object
+    largest: float
+    where: dict
+    breaches: list
+
+
 def check(table):
-    """Breaches that show a broken table, as lines.
+    """What the checks measured on a table, and the breaches that show it broken.
 
     gm/ID is held below 1/UT, the bound of a slope factor of one. The bound of n = 1.2 is printed beside
     it and not gated here, because the kit's nfet_01v8 at its shortest length has a slope factor of 1.10 to 1.18.
     """
-    breaches = []
-    if table.device == "pfet_01v8":
-        breaches += body_effect(table)[1]
+    values, breaches = body_effect(table) if table.device == "pfet_01v8" else (None, [])
     largest, where = weak_inversion(table)
     ceiling = subthreshold_bound(table, 1.0)
     if largest >= ceiling:
         place = ", ".join(f"{name} {value:g}" for name, value in where.items())
         breaches.append(f"gm/ID reaches {largest:.2f} /V at {place}, above 1/UT = {ceiling:.2f} /V")
-    return breaches
+    return Checked(values, largest, where, breaches)

@@ -125,5 +125,6 @@ def test_pygmid_warnings_and_empty_answers_fail(monkeypatch, printed, returned):
         return returned
 
     monkeypatch.setattr(table.table, "look_up", answer)
-    with pytest.raises(TableError, match="outside what the table reaches" + (" \\(pygmid: Crossing" if printed else "")):
+    message = "outside what the table reaches" + (" \\(pygmid: Crossing warning\\)" if printed else "$")
+    with pytest.raises(TableError, match=message):
         table.look_up("GM_ID", VGS=0.6, **BIAS)

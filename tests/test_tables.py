@@ -100,7 +100,7 @@ def test_largest_gm_id_in_either_order(tmp_path, first, second):
 def test_ceiling_of_one_thermal_voltage(tmp_path, margin, breached):
     ceiling = 1 / tables.thermal_voltage(DeviceTable(SLICE))
     table = DeviceTable(rewritten(tmp_path, planted([(FIRST, margin * ceiling)])))
-    assert any("above 1/UT" in line for line in tables.check(table)) is breached
+    assert any("above 1/UT" in line for line in tables.check(table).breaches) is breached
 
 
 def test_no_usable_point_fails(tmp_path):
@@ -242,7 +242,7 @@ def test_built_tables_pass_the_gate(corner):
     for device in lookup.DEVICES:
         table = built(device, corner)
         assert table.axes["L"].tolist() == list(tables.LENGTHS)
-        assert tables.check(table) == []
+        assert tables.check(table).breaches == []
 
 
 def test_built_table_refuses_lengths_outside():
