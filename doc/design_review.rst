@@ -121,7 +121,9 @@ Findings
        side, and sign-off starts once with all cores. The finding stays open
        until the time of one sample and of a whole CI run are measured.
      - Not built yet. The time of one calibration sample and of the whole CI
-       run, measured as soon as the cal bench exists.
+       run, measured as soon as the cal bench exists. The table sweep is
+       built. At commit 38d295f it took 189 s of a 260 s CI run on 8 cores
+       and 655 s of a 729 s CI run on 2 cores.
    * - DR9
      - Sign-off fails a figure that meets a lone maximum only by its sign. A
        signed residual_uv therefore fails the samples of one sign or passes a

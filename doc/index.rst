@@ -7,10 +7,10 @@ that drives one row line to a read level of 50 mV or 300 mV. Its input offset
 is trimmed through the n-well body of one input device by a three-stage
 resistor ladder under a 12-bit code.
 
-The guide has three more pages. Input pair trimpair describes the first cell
-of the block, Layout primitives the shapes it is drawn from, and Design review
-findings the cases that the plan's review found, with the test that covers
-each.
+The guide has four more pages. Device tables describes the gm/ID tables that
+the sizing reads, Input pair trimpair the first cell of the block, Layout
+primitives the shapes it is drawn from, and Design review findings the cases
+that the plan's review found, with the test that covers each.
 
 How the tool works
 ------------------
@@ -36,9 +36,14 @@ and nothing is written.
        ``build/netlist/CELL.spice``, as a subcircuit in LVS form.
    * - ``python -m artrim layout [CELL ...]``
      - Draws each cell with klayout.db into ``build/gds/CELL.gds``.
+   * - ``python -m artrim tables``
+     - Sweeps nfet_01v8 and pfet_01v8 with ngspice at every corner into
+       ``build/tables/DEVICE_CORNER.mat`` and checks each table.
+   * - ``python -m artrim figures``
+     - Draws the figures of this guide from the tables into ``doc/figures/``.
 
-Both build commands take ``--pair W/L/fingers`` in um for the input pair, for
-example ``--pair 40/1/4``. Every size is checked before anything is written.
+The netlist and layout commands take ``--pair W/L/fingers`` in um for the
+input pair, for example ``--pair 40/1/4``. Every size is checked before anything is written.
 
 The specification
 -----------------

@@ -5,8 +5,8 @@ PMOS-input two-stage buffer whose input offset is trimmed through the n-well bod
 three-stage resistor ladder. The tool writes the block's schematics from Jinja2 templates, netlists them with
 xschem, draws the layouts with klayout.db from its own primitives and hands both to sign-off.
 
-This release builds the input pair `trimpair` and a test row of nfet_01v8 fingers `nfetrow`, and reads the
-specification. The user guide is in `doc/`.
+This release builds the gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, the input pair `trimpair` and a
+test row of nfet_01v8 fingers `nfetrow`, and reads the specification. The user guide is in `doc/`.
 
 ## Set-up
 
@@ -18,7 +18,7 @@ make test
 ```
 
 The first builds the netlists and the layouts and runs sign-off on them. The second installs the package with its
-test requirements and passes the tests. Both install the package on first use.
+test requirements, sweeps the device tables and passes the tests. Both install the package on first use.
 
 ## Tools the project needs
 
@@ -27,15 +27,16 @@ test requirements and passes the tests. Both install the package on first use.
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows |
 | xschem | netlists the schematics, with the kit's xschemrc |
 | Magic, Netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
-| ngspice 45 | simulation |
-| Python 3.11 with pip | the tool itself, with Jinja2 and klayout from PyPI |
+| ngspice 45 | simulation, and the sweep of the device tables |
+| Python 3.11 with pip | the tool itself, with Jinja2, klayout, NumPy, SciPy, pygmid and Matplotlib from PyPI |
 | sky130A under `PDK_ROOT` | models, layer map, xschem symbols |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/trimbuf.toml` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands on the list of open items in `signoff/pending`, which CI prints at its end.
 
-The plan also names pygmid and scipy. The project does not import them yet. They come in with the gm/ID tables and
-the sizing step, and nothing stands in for them now.
+The device tables are written in pygmid's format and read through pygmid's lookup. pygmid extrapolates without
+warning outside its grid, so artrim checks every lookup against the table's axes and against the gm/ID or ID/W
+that the device reaches, and refuses one outside. SciPy's optimiser comes in with the sizing step.
 
 ## Commands
 
@@ -43,17 +44,21 @@ the sizing step, and nothing stands in for them now.
 |---|---|
 | `make netlist` | renders `templates/*.sch.j2` to `build/xschem/` and netlists them to `build/netlist/` |
 | `make gds` | draws `build/gds/trimpair.gds` and `build/gds/nfetrow.gds` |
+| `make tables` | sweeps nfet_01v8 and pfet_01v8 at every corner into `build/tables/` and checks the tables |
+| `make figures` | draws `doc/figures/pfet_01v8_tables.png` from the tables |
 | `make spec` | reads `spec.toml` and compares it with the locked limits |
 | `make signoff` | both builds, then `signoff run signoff/trimbuf.toml` |
-| `make test` | the tests |
+| `make test` | the tests, after `make tables` |
 | `python -m artrim layout --pair 40/1/4` | the input pair at another W/L/fingers, in um |
 
 ## Run times
 
-The times below come from runs at commit 552fdb6 on this machine, which has 8 cores.
+The times below come from runs on this machine, which has 8 cores. Each names the commit it ran at.
 
-| Run | Wall time |
-|---|---|
-| `.ci/run` on a clean clone with an empty HOME, package install included | 25 s |
-| `.ci/run` on another clean clone, held to 2 cores with `taskset -c 0,1` | 26 s |
-| `signoff run signoff/trimbuf.toml` on built files | 8.6 s |
+| Run | Commit | Wall time |
+|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, package install and table sweep included | 38d295f | 260 s |
+| `.ci/run` on another clean clone with an empty HOME, held to 2 cores with `taskset -c 0,1` | 38d295f | 729 s |
+| `make tables` within the first of those runs, 80 ngspice runs on 8 cores | 38d295f | 189 s |
+| `make tables` within the second, on 2 cores | 38d295f | 655 s |
+| `signoff run signoff/trimbuf.toml` on built files | 552fdb6 | 8.6 s |
