@@ -1,5 +1,7 @@
 """Raw file reader tests."""
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -7,19 +9,32 @@ import pytest
 
 from artrim import rawfile
 
-CASE = Path(__file__).resolve().parent / "cases" / "raw" / "plots.raw"
+DECK = Path(__file__).resolve().parent / "cases" / "raw" / "plots.sp"
 
 
-def altered(tmp_path, old, new):
-    data = CASE.read_bytes()
-    assert data.count(old) == 1, f"{old!r} is not unique in {CASE.name}"
-    path = tmp_path / CASE.name
+@pytest.fixture(scope="module")
+def case(tmp_path_factory):
+    """The raw file of the case deck, written by ngspice."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = tmp_path_factory.mktemp("raw")
+    shutil.copy(DECK, folder)
+    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    print(f"raw case: ngspice wrote {folder / 'plots.raw'}")
+    return folder / "plots.raw"
+
+
+def altered(case, tmp_path, old, new):
+    data = case.read_bytes()
+    assert data.count(old) == 1, f"{old!r} is not unique in {case.name}"
+    path = tmp_path / case.name
     path.write_bytes(data.replace(old, new))
     return path
 
 
-def test_reads_real_and_complex_plots():
-    plots = rawfile.read(CASE)
+def test_reads_real_and_complex_plots(case):
+    plots = rawfile.read(case)
     assert [plot.name for plot in plots] == ["DC transfer characteristic", "AC Analysis"]
 
     # divider of 1k over 3k
@@ -36,9 +51,9 @@ def test_reads_real_and_complex_plots():
     assert np.allclose(ac["v(out)"], expected, rtol=1e-6)
 
 
-def test_missing_vector_is_named():
+def test_missing_vector_is_named(case):
     with pytest.raises(rawfile.RawError, match="no vector v\\(nowhere\\)"):
-        rawfile.read(CASE)[0]["v(nowhere)"]
+        rawfile.read(case)[0]["v(nowhere)"]
 
 
 def test_missing_and_empty_files_fail(tmp_path):
@@ -50,9 +65,9 @@ def test_missing_and_empty_files_fail(tmp_path):
         rawfile.read(empty)
 
 
-def test_cut_off_data_fails(tmp_path):
-    path = tmp_path / CASE.name
-    path.write_bytes(CASE.read_bytes()[:-8])
+def test_cut_off_data_fails(case, tmp_path):
+    path = tmp_path / case.name
+    path.write_bytes(case.read_bytes()[:-8])
     with pytest.raises(rawfile.RawError, match="cut off"):
         rawfile.read(path)
 
@@ -64,6 +79,6 @@ def test_cut_off_data_fails(tmp_path):
     (b"\t0\tv(v-sweep)", b"\t1\tv(v-sweep)", "not variable 0"),
     (b"No. Variables: 4\nNo. Points: 5", b"No. Variables: 3\nNo. Points: 5", "expected Binary"),
 ])
-def test_garbled_headers_fail(tmp_path, old, new, message):
+def test_garbled_headers_fail(case, tmp_path, old, new, message):
     with pytest.raises(rawfile.RawError, match=message):
-        rawfile.read(altered(tmp_path, old, new))
+        rawfile.read(altered(case, tmp_path, old, new))

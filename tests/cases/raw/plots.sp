@@ -1,4 +1,4 @@
-* raw reader case: tests/cases/raw/plots.raw is written by ngspice -b plots.sp in this folder
+* raw reader case: the raw reader tests run it with ngspice -b in a folder of their own
 vin in 0 dc 0 ac 1
 rtop in out 1k
 rbottom out 0 3k
