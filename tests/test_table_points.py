@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from artrim import lookup
+from artrim import lookup, tables
 from artrim.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,7 +23,7 @@ SIGN = {"nfet_01v8": 1, "pfet_01v8": -1}
 NODES = ("source", "gate", "drain", "body")
 OPERATING_POINT = ("gm", "gmbs", "id") + NODES
 FREQUENCY = 1e6  # Hz
-TRIM_DENSITY = 3.5e-6 / 40  # A/um, the trimmed input device
+TRIM_DENSITY = tables.TRIM_CURRENT / tables.TRIM_WIDTH  # A/um, the trimmed input device
 
 # Table name of each quantity
 TABLE_NAMES = {"gm/ID": "GM_ID", "gmb/gm": "GMB_GM", "ID": "ID", "CGG": "CGG", "CDD": "CDD"}
