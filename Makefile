@@ -2,18 +2,22 @@
 
 PYTHON ?= python3
 BUILD := build
-CELLS := trimpair nfetrow
+CELLS := trimpair nfetrow bufcore
+DRAWN := trimpair nfetrow
 SOURCES := $(wildcard artrim/*.py artrim/layout/*.py) spec.toml
 INSTALLED := $(BUILD)/.installed
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
-LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
+BENCHES := $(BUILD)/benches/loop.sp $(BUILD)/benches/supply.sp
 TABLES := $(BUILD)/tables/.swept
 TABLE_SOURCES := artrim/tables.py artrim/lookup.py artrim/rawfile.py templates/sweep.sp.j2 spec.toml
+DESIGN := design/sizes.toml design/predictions.toml
+SIZING_SOURCES := artrim/sizing.py artrim/curves.py artrim/design.py artrim/lookup.py spec.toml
 
-.PHONY: all install netlist gds tables figures spec signoff test clean
+.PHONY: all install netlist gds benches tables size check-predictions figures spec signoff test clean
 
-all: netlist gds
+all: netlist gds benches
 
 install: $(INSTALLED)
 
@@ -26,10 +30,15 @@ netlist: $(NETLISTS)
 
 gds: $(LAYOUTS)
 
-$(BUILD)/netlist/%.spice: templates/%.sch.j2 templates/cell.sch.j2 $(SOURCES) | $(INSTALLED)
+$(BUILD)/netlist/%.spice: templates/%.sch.j2 templates/cell.sch.j2 templates/cell.sym.j2 $(SOURCES) design/sizes.toml | $(INSTALLED)
 	$(PYTHON) -m artrim --build $(BUILD) netlist $*
 
-$(BUILD)/gds/%.gds: $(SOURCES) | $(INSTALLED)
+benches: $(BENCHES)
+
+$(BENCHES) &: templates/loop.sp.j2 templates/supply.sp.j2 artrim/benches.py design/sizes.toml spec.toml | $(INSTALLED)
+	$(PYTHON) -m artrim benches --output $(BUILD)/benches
+
+$(BUILD)/gds/%.gds: $(SOURCES) design/sizes.toml | $(INSTALLED)
 	$(PYTHON) -m artrim --build $(BUILD) layout $*
 
 tables: $(TABLES)
@@ -37,6 +46,15 @@ tables: $(TABLES)
 $(TABLES): $(TABLE_SOURCES) | $(INSTALLED)
 	$(PYTHON) -m artrim --build $(BUILD) tables
 	touch $@
+
+size: $(DESIGN)
+
+# The sizes and predictions are committed; make writes them again from the tables.
+$(DESIGN) &: $(TABLES) $(SIZING_SOURCES) | $(INSTALLED)
+	$(PYTHON) -m artrim --build $(BUILD) size
+
+check-predictions: $(DESIGN) $(BUILD)/netlist/bufcore.spice $(BUILD)/netlist/trimpair.spice
+	$(PYTHON) -m artrim check-predictions --run $(BUILD)/predictions
 
 figures: doc/figures/pfet_01v8_tables.png
 
@@ -46,10 +64,10 @@ doc/figures/pfet_01v8_tables.png: $(TABLES) artrim/figures.py
 spec: $(INSTALLED)
 	$(PYTHON) -m artrim spec
 
-signoff: netlist gds
+signoff: netlist gds benches
 	signoff run signoff/trimbuf.toml
 
-test: $(TABLES)
+test: $(TABLES) $(DESIGN) netlist
 	$(PYTHON) -m pytest -q
 
 clean:

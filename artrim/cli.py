@@ -2,15 +2,17 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
-from artrim import cells, figures, lookup, spec, tables
+from artrim import benches, cells, design, figures, lookup, predictions, sizing, spec, tables
 from artrim.layout.primitives import LayoutError
 from artrim.layout.tech import TechError
 from artrim.layout.trimpair import PairSize
 from artrim.schematic import NetlistError
 
-REFUSALS = (spec.SpecError, cells.CellError, NetlistError, LayoutError, TechError, lookup.TableError)
+REFUSALS = (spec.SpecError, cells.CellError, NetlistError, LayoutError, TechError, lookup.TableError,
+            sizing.SizingError)
 
 
 def parse_pair(text):
@@ -23,6 +25,26 @@ def parse_pair(text):
         raise argparse.ArgumentTypeError(f"--pair takes W/L/fingers in um, such as 40/1/4, not {text}")
 
 
+def cell_sizes(args):
+    """Each cell's size from --pair, the sizes file or the cell's default."""
+    path = args.sizes or cells.SIZES
+    from_file = args.sizes is not None or path.is_file()
+    sizes = {}
+    for name in args.cells:
+        entry = cells.cell(name)
+        if name == "trimpair" and args.pair:
+            sizes[name] = args.pair
+        elif entry.sized and from_file:
+            sizes[name] = entry.sized(path)
+        else:
+            sizes[name] = entry.size
+
+    # both cells of one run share the input pair
+    if args.pair and "trimpair" in sizes and "bufcore" in sizes and args.pair != cells.pair_from_sizes(path):
+        raise cells.CellError(f"--pair differs from the [pair] of {path}, which sizes bufcore's input pair")
+    return sizes
+
+
 def parser():
     result = argparse.ArgumentParser(prog="artrim", description="Sizing tool for offset-trimmed read buffers.")
     result.add_argument("--spec", default="spec.toml", help="the tool's input (default spec.toml)")
@@ -32,15 +54,29 @@ def parser():
     check = commands.add_parser("spec", help="read the specification and compare it with the locked limits")
     check.add_argument("--limits", default="signoff/trimbuf.limits.toml")
 
-    for name, text in (("netlist", "render schematics and netlist them with xschem"),
-                       ("layout", "draw layouts into GDS")):
+    drawn = [name for name, entry in cells.CELLS.items() if entry.draw]
+    for name, text, default in (("netlist", "render schematics and netlist them with xschem", list(cells.CELLS)),
+                                ("layout", "draw layouts into GDS", drawn)):
         command = commands.add_parser(name, help=text)
-        command.add_argument("cells", nargs="*", default=list(cells.CELLS), help="cells (default all)")
-        command.add_argument("--pair", type=parse_pair, help="input pair W/L/fingers in um, such as 40/1/4")
+        command.add_argument("cells", nargs="*", default=default, help=f"cells (default {' '.join(default)})")
+        command.add_argument("--pair", type=parse_pair,
+                             help="input pair W/L/fingers in um, such as 40/1/4, instead of the sizes file's [pair]")
+        command.add_argument("--sizes", type=Path,
+                             help=f"sizes file, which bufcore needs and whose [pair] sizes trimpair "
+                                  f"(default {cells.SIZES} where it exists)")
 
     table_command = commands.add_parser("tables", help="sweep nfet_01v8 and pfet_01v8 into gm/ID tables and check them")
     table_command.add_argument("--jobs", type=int, help="ngspice runs at a time (default the cores available)")
     table_command.add_argument("--check-only", action="store_true", help="check the tables already built")
+
+    size_command = commands.add_parser("size", help="size the amplifier from the tables and write its sizes and "
+                                                    "predictions")
+    size_command.add_argument("--output", default="design", help="folder of sizes.toml and predictions.toml "
+                                                                 "(default design)")
+
+    for name, text in (("benches", "write the loop and supply testbenches from the sizes"),
+                       ("check-predictions", "compare the sizing's predictions with ngspice at tt")):
+        commands.add_parser(name, help=text, add_help=False)
 
     figure_command = commands.add_parser("figures", help="draw the figures of the user guide from the tables")
     figure_command.add_argument("--output", default="doc/figures", help="folder of the figures (default doc/figures)")
@@ -90,8 +126,29 @@ def check_tables(specification, folder):
     return 1 if breaches else 0
 
 
+def run_sizing(specification, folder, output):
+    started = time.monotonic()
+    sized, evaluation, result = sizing.size(specification, folder, report=lambda line: print(line, flush=True))
+    for path in design.write(output, sized, evaluation, result, specification):
+        print(f"size: wrote {path}")
+    print(f"size: quiescent current {evaluation.objective * 1e6:.2f} uA at tt and 1.8 V; binding:")
+    for constraint in result.binding:
+        print(f"size:   {constraint.describe()}")
+    for entry in result.bounds:
+        print(f"size:   {entry}")
+    print(f"size: {result.evaluations} evaluations in {time.monotonic() - started:.0f} s")
+    return 0
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    # the bench and prediction commands take their own options
+    args, options = parser().parse_known_args(argv)
+    if args.command == "benches":
+        return benches.main(["--spec", args.spec, *options])
+    if args.command == "check-predictions":
+        return predictions.main(["--spec", args.spec, *options])
+    if options:
+        parser().error(f"unrecognized arguments: {' '.join(options)}")
     try:
         specification = spec.load_spec(args.spec)
         if args.command == "spec":
@@ -101,17 +158,23 @@ def main(argv=None):
             if not args.check_only:
                 tables.sweep(specification, folder, args.jobs)
             return check_tables(specification, folder)
+        if args.command == "size":
+            return run_sizing(specification, Path(args.build) / "tables", args.output)
         if args.command == "figures":
             for path in figures.draw(specification, Path(args.build) / "tables", args.output):
                 print(f"figures: wrote {path}")
             return 0
 
         # check every size before writing anything
-        sizes = {}
-        for name in args.cells:
+        sizes = cell_sizes(args)
+        for name, size in sizes.items():
             entry = cells.cell(name)
-            sizes[name] = args.pair if name == "trimpair" and args.pair else entry.size
-            sizes[name].check()
+            if args.command == "netlist":
+                entry.context(size)
+            elif entry.draw is None:
+                raise cells.CellError(f"{name} has no layout yet")
+            else:
+                size.check()
 
         build = cells.build_netlist if args.command == "netlist" else cells.build_layout
         for name, size in sizes.items():

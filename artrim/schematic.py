@@ -30,7 +30,11 @@ def render(template, context, path):
 
 
 def netlist(schematic, folder):
-    """Netlist a schematic as a subcircuit in LVS form with the kit's xschemrc."""
+    """Netlist a schematic as a subcircuit with the kit's xschemrc.
+
+    The symbols' simulation form is kept rather than their LVS form, because only it writes mult,
+    which the kit's threshold mismatch divides by, and the junction areas. Sign-off's LVS reads it too.
+    """
     if shutil.which("xschem") is None:
         raise NetlistError("xschem is not on PATH")
     schematic = Path(schematic).resolve()
@@ -43,14 +47,19 @@ def netlist(schematic, folder):
     # xschem exits early without a ~/.xschem folder
     (Path.home() / ".xschem").mkdir(exist_ok=True)
     command = ["xschem", "--rcfile", str(kit_path() / XSCHEM_RC), "-n", "-s", "-q", "-x",
-               "--tcl", "set top_is_subckt 1; set lvs_netlist 1; set undo_type memory",
+               "--tcl", "set top_is_subckt 1; set undo_type memory",
                "-o", str(folder), "-N", output.name, str(schematic)]
-    result = subprocess.run(command, capture_output=True, text=True)
+
+    # xschem finds the symbols of the tool's own cells in the folder that it runs in
+    result = subprocess.run(command, capture_output=True, text=True, cwd=schematic.parent)
     if result.returncode != 0 or not output.is_file():
         raise NetlistError(f"xschem failed on {schematic.name} (exit {result.returncode}):\n"
                            f"{result.stdout}{result.stderr}")
     text = output.read_text()
     if f".subckt {name} " not in text or ".ends" not in text:
         raise NetlistError(f"xschem wrote no subcircuit {name} in {output}")
+    missing = [line for line in text.splitlines() if "IS MISSING" in line]
+    if missing:
+        raise NetlistError(f"xschem found no symbol for an instance of {schematic.name}: {missing[0].strip()}")
     return output
 

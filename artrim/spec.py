@@ -92,6 +92,8 @@ class Spec:
     load_cases: Mapping[str, LoadCase]
     corners: tuple[Corner, ...]
     rows: tuple[Row, ...]
+    unity_gain_frequency: float | None = None
+    offset_sigma: float | None = None
 
     def row(self, name: str) -> Row:
         for row in self.rows:
@@ -323,6 +325,20 @@ def _read_levels(top: _Table, supply_min: float) -> tuple[float, ...]:
     return tuple(values)
 
 
+def _design(top: _Table) -> tuple[float | None, float | None]:
+    design = top.table("design", required=False)
+    if design is None:
+        return None, None
+    frequency = design.number("unity_gain_hz")
+    sigma = design.number("offset_sigma_mv")
+    design.close()
+    if frequency <= 0:
+        raise design.fail("unity_gain_hz", f"{_show(frequency)} Hz is at or below zero")
+    if sigma <= 0:
+        raise design.fail("offset_sigma_mv", f"{_show(sigma)} mV is at or below zero")
+    return frequency, sigma * 1e-3
+
+
 def _load(top: _Table) -> tuple[int, dict[str, float], float, dict[str, LoadCase]]:
     load = top.table("load")
     cells = load.integer("cells")
@@ -439,6 +455,7 @@ def load_spec(path: str | Path) -> Spec:
     cells, resistances, capacitance, cases = _load(top)
     corners = _corners(top, supply_min, supply_max)
     rows = _rows(top, {corner.name for corner in corners}, supply_min, supply_max)
+    unity_gain_frequency, offset_sigma = _design(top)
     top.close()
 
     return Spec(
@@ -456,6 +473,8 @@ def load_spec(path: str | Path) -> Spec:
         load_cases=MappingProxyType(cases),
         corners=corners,
         rows=rows,
+        unity_gain_frequency=unity_gain_frequency,
+        offset_sigma=offset_sigma,
     )
 
 

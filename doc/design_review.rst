@@ -8,12 +8,15 @@ the change holds. You can use it to trace a sign-off row or a planted fault
 back to the case it guards, and to see which findings are still open.
 
 Findings DR1 to DR12 keep the numbers of the Design review of the trimbuf plan.
-R2-1 is a case from a later review of the same plan.
+R2-1 is a case from a later review of the same plan. R3-1 to R3-5 come from
+its third round, the review of the changed calibration part.
 
-So far only the input pair cell trimpair, the test row nfetrow and the test
-that holds spec.toml equal to the locked limits are built. No finding concerns
-any of them, so each entry names the row or test that will cover it and says
-that it is not built yet.
+The device tables, the input pair cell trimpair, the test row nfetrow and the
+test that holds spec.toml equal to the locked limits are built. The
+constraints of the sizing step, the loop and supply benches and a test of the
+predicted drift terms against ngspice come with the same change as the
+entries R3-1 to R3-5, and the entries that they cover name them. Everything
+else that an entry names is marked as not built yet.
 
 Findings
 --------
@@ -38,7 +41,8 @@ Findings
        same resistor material as the steps. Each lower string is at least 100
        times the resistance of its four series switches at ss, 1.98 V and the
        50 mV read. The lower span stays within 100 % to 104 % of the upper
-       step at every corner, supply, read level and 4-sigma sample.
+       step at every corner, supply, read level and 4-sigma sample. R3-4
+       lowers the upper edge where the coarse step is large.
      - Not built yet. The ladder_cover and ladder_monotonic rows of the ladder
        bench, and the search_step row of the cal bench.
    * - DR2
@@ -98,8 +102,12 @@ Findings
        the slow and at the fast corner. The output stage stands at about
        12 uA, or the Miller capacitor grows instead. The nulling resistor is
        1/gm2 or more and is sized in that case.
-     - Not built yet. The phase_margin row of the loop bench at five corners
-       and both supplies, and the miller_cap_quarter fault.
+     - The sizing step holds the phase margin 8 degrees above the row for
+       both loads at both read levels, at every corner and both supplies,
+       and sizes the nulling resistor between 1/gm2 and 1.5/gm2 of the
+       all-HRS load at the 50 mV read. The loop bench prints the least phase margin at schematic
+       level. Not built yet are the phase_margin row on the laid-out block
+       and the miller_cap_quarter fault.
    * - DR7
      - The prediction check with the all-LRS load at the 50 mV read. The
        output stage gain A2 is near one there, so the unity-gain frequency is
@@ -109,8 +117,12 @@ Findings
      - The sizing writes the unity-gain frequency and the output pole for
        each load case, with G2 holding the load and the triode output sink,
        and takes every gm/ID from the tables.
-     - Not built yet. The prediction check for every load case, and the
-       gmb_sign_flipped fault.
+     - The prediction check for both loads at both read levels at tt, and
+       the gmb_sign_flipped fault, which sign-off catches. The check also
+       showed a cause of error that the equation leaves out. OUT drags the
+       output sink's gate through the sink's gate-drain capacitance at the
+       50 mV read, which lowers A2 near the crossing, so bufcore holds that
+       gate with a capacitor and the tool counts what is left.
    * - DR8
      - CI on a 2-core machine. About 750 model loads of 6 s to 9 s each, and
        six extractions, take about 25 minutes on 8 cores and 70 to 90 minutes
@@ -137,9 +149,10 @@ Findings
      - The calibration condition was not stated. OUT minus INP also holds the
        finite-gain error V_read / (1 + A), which grows with the read level.
      - Minor
-     - The search runs at the 50 mV read with the all-HRS load, where the
-       finite-gain error is a few microvolts. R2-1 adds a second residual at
-       the 300 mV read with the same load.
+     - The search runs at the 50 mV read with the all-HRS load. R2-1 adds a
+       second residual at the 300 mV read with the same load, and R3-2 books
+       the change of the finite-gain error between the read levels in the
+       drift budget.
      - Not built yet. The residual_offset row of the cal bench, and the
        datasheet, which will state the condition.
    * - DR11
@@ -167,38 +180,268 @@ Findings
      - Serious
      - After the search, the cal bench simulates the residual with the chosen
        code and the all-HRS load at both read levels, and prints the larger
-       magnitude as residual_uv. The I_L source must keep its current within
-       2 % across the two read levels.
-     - Not built yet. The residual_offset row of the cal bench, taken at both
-       read levels.
+       magnitude as residual_uv. The drift budget of R3-1 replaces the
+       earlier 2 % rule for I_L. At a 5 mV trim and at every corner, the
+       amplifier's share of the drift between the read levels stays within
+       60 uV, and I_L, the ladder's share, changes by at most 1.2 %. The
+       worst corner for the height of S is sf, not ss.
+     - The sizing step holds the amplifier's share at every corner, and
+       holds the change of I_L to 1.2 % with a trim-current source of its
+       own choosing below the whole span. Not built yet are the ladder
+       sizing, which chooses the source that the ladder draws, and the
+       residual_offset row of the cal bench, taken at both read levels.
+   * - R3-1
+     - A 5.0 mV sample at sf and 1.62 V with the all-HRS load, 1.3 mV of it
+       from the pair and 3.7 mV from the folded-cascode devices. From the
+       50 mV to the 300 mV read, I_L of a 32/4 mirror falls 0.99 %
+       (49.5 uV of trim), the tail current 0.74 % (27.6 uV) and gmb/gm
+       0.14 % (6.8 uV), and the finite-gain error moves by about 25 uV. The
+       residual drifts by 109 uV. The two finer neighbours of the chosen
+       code move it by about 4 uV only, so the sample prints 105 uV against
+       the 100 uV limit. With a sigma of 2 mV, about 2.7 of 400 samples at
+       sf fail.
+     - Serious
+     - The search measures the drift with the chosen code, moves its target
+       by half of it and chooses the fine and finer codes again. Of the two
+       codes it keeps the one whose larger residual is smaller. The sizing
+       holds the whole drift at a 5 mV trim to 120 uV at every corner, with
+       the tail-current term counted, in the two shares of the drift budget
+       (see `Trim current across the read levels`_).
+     - The amplifier's share is a constraint of the sizing step at every
+       corner, and a test compares the predicted drift terms with ngspice
+       at sf and 1.62 V. Not built yet are the ladder's share in the ladder
+       sizing, the drift split of the search, the residual_offset row of the
+       cal bench at both read levels over 40 samples at five corners, and
+       the 400-sample Monte Carlo target.
+   * - R3-2
+     - The all-HRS load at the 50 mV read at tt and 1.8 V. At a 50 mV drain
+       the output sink is in triode, 184 uS for a 10/1 sink at 12 uA, so
+       the second stage adds about 1 dB. The loop gain is then 61 dB to
+       78 dB, not the 80 dB that the plan counted on. The finite-gain error
+       changes between the read levels by 50 mV/A50 minus 300 mV/A300,
+       about 37 uV with a first stage of 60 dB, and with the opposite sign
+       to the plan's formula.
+     - Serious
+     - The plan drops its 80 dB rule. The sizing books the finite-gain term
+       from the all-HRS loop gain at each read level, inside the amplifier's
+       share of the drift budget of R3-1. The loop bench prints the all-HRS
+       gain at both read levels.
+     - The loop bench, which prints the all-HRS loop gain at the 50 mV and
+       at the 300 mV read as figures of its own. The sizing step books the
+       finite-gain term from these gains in the amplifier's share. Not built
+       yet is the residual_offset row of the cal bench.
+   * - R3-3
+     - No load at tt, 1.8 V and the 300 mV read. A sink biased for 12 uA at
+       a 50 mV drain leaves triode at 300 mV and carries 34.8 uA as a 4/1,
+       22.5 uA as a 10/1 and 18.3 uA as a 20/1 device. The quiescent current
+       is then 48.8 uA, 36.5 uA or 32.3 uA, over the 30 uA limit.
+     - Serious
+     - Either a replica whose drain follows the output holds the sink
+       current equal at both read levels, or the sink is sized in weak
+       inversion and its current at the 300 mV read is booked. The supply
+       bench prints the larger quiescent current of the two read levels.
+     - The sizing step holds the quiescent current of buffer and ladder to
+       30 uA at 1.8 V at both read levels, with the output sink booked at
+       its larger current. The supply bench prints iq_ua as the larger of
+       the two read levels. The quiescent_current row also needs the whole
+       block, which is not built yet.
+   * - R3-4
+     - ss and 1.62 V with a coarse span of 4.5 sigma. That span is about
+       79 mV of body voltage at the low resistor corner and 91 mV at the
+       high one, a coarse step of 1.52 mV input-referred. With both lower
+       stages at 104 % of a step, the jump from (c-1,15,15) to (c,0,0) is
+       3.84 % of a coarse step, 58 uV against the 50 uV search_step limit,
+       and ladder_cover does not see it. A 1 % rule for I_L would also need
+       a 256/4 mirror at sf, where 0.164 V of headroom is left.
+     - Serious
+     - The jump across a coarse boundary stays within 40 uV input-referred
+       at every corner. The upper edge of the window then follows each
+       corner's coarse step, and the sizing chooses the split of the 12 bits
+       over the stages. The ladder bench prints cover_max_pct and
+       jump_max_uv, each against a goal. The drift budget of R3-1 replaces
+       the rule for I_L.
+     - Not built yet. The 40 uV jump goal and cover_max_pct in the ladder
+       sizing, the jump_max_uv and cover_max_pct figures of the ladder
+       bench, and the search_step row of the cal bench.
+   * - R3-5
+     - The headroom deck ran at ss, but S is highest at sf. At sf, 1.62 V
+       and the 300 mV read, S is 1.357 V, 0.05 V above ss. A 16/4 mirror
+       then loses 1.19 % instead of 0.98 %, and the tail keeps 0.263 V
+       instead of 0.28 V. This page still gave the mirror rule as 2 %.
+     - Minor
+     - The plan names sf as the worst corner for the height of S. The
+       headroom deck runs at sf, and this page gives the drift budget in
+       place of the 2 % rule.
+     - The constraints of the sizing step at every corner and both
+       supplies, which include the headroom of the tail and of the
+       trim-current source at sf, 1.62 V and the 300 mV read. The sf run of
+       the headroom deck in `Trim current across the read levels`_. Not
+       built yet is the 1.2 % limit on I_L in the ladder sizing, which
+       chooses the source that the ladder draws.
+
 
 Trim current across the read levels
 -----------------------------------
 
 The search sets the code at the 50 mV read. When the same code serves the
-300 mV read, S rises from about 1.09 V to 1.34 V at ss and 1.62 V, and the top
-of the coarse string, 80 mV above S, rises with it. The PMOS mirror that drives
-I_L from VDD into the top of the string then has 0.20 V across it instead of
-0.45 V. The body trim is proportional to I_L, so any fall of I_L returns the
-same share of the trimmed offset. A fall of 2 % returns 100 uV of a 5 mV
-trimmed offset, which is the whole residual_offset limit.
+300 mV read, the source node S of the input pair rises by about 0.25 V. The
+top of the coarse string sits 20 mV plus the coarse span above S, 80 mV with
+the plan's 60 mV span, and rises with it. The PMOS mirror that drives I_L from
+VDD into the top of the string, and the tail source above S, lose that much
+headroom. S is highest at the sf corner, where the PMOS threshold shift is
+largest, so sf at 1.62 V and the 300 mV read is the worst case for headroom,
+and not ss.
 
-The review deck ``benches/review/trim_current_headroom.sp`` simulates the
-mirror alone. It holds two plain sky130_fd_pr__pfet_01v8 mirrors, of W/L 2/4
-and 8/4, each with a 1 uA reference branch. One voltage source holds both
-outputs at the top of the string and is swept in a single DC sweep from
-VDD - 0.45 V to VDD - 0.20 V. The run uses the ss models at 27 C, VDD 1.62 V
-and one thread. Set PDK_ROOT to the kit's location and run it from the
-repository root:
+The body trim is proportional to I_L, so a fall of I_L returns the same share
+of the trimmed offset. A fall of 1 % returns 50 uV of a 5 mV trimmed offset.
+I_L is one of four terms that make the residual drift between the read
+levels. The other three belong to the amplifier. The tail current falls and
+scales the part of the offset that comes from the folded-cascode devices,
+gmb/gm of the trimmed device changes, and the finite-gain error
+V_read / (1 + A) changes with the all-HRS loop gain at each read level. At the
+50 mV read the output sink is in triode, so that loop gain is about the
+first stage's alone (R3-2). The drift budget holds the two shares at a 5 mV
+trim at every corner.
+
+.. list-table:: Drift budget between the read levels, at a 5 mV trim
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Share
+     - Terms
+     - Largest change
+   * - Amplifier
+     - Tail current, gmb/gm of the trimmed device, finite-gain error from the
+       all-HRS loop gain at each read level
+     - 60 uV
+   * - Ladder
+     - I_L
+     - 1.2 % of I_L, 60 uV
+   * - Whole drift
+     - Both shares
+     - 120 uV
+
+This budget replaces the earlier rule that I_L changes by at most 2 % between
+the read levels. The search moves its target by half of the drift it measures
+(R3-1), so the larger residual of the two read levels stays near 60 uV plus
+one finer step, within the 100 uV of residual_offset.
+
+Headroom at sf
+~~~~~~~~~~~~~~
+
+The review deck ``benches/review/trim_current_headroom_sf.sp`` measures S and
+the trim-current mirror at the sf corner, VDD 1.62 V and 27 C. A pfet_01v8
+input device of W/L 40/1 in four fingers carries 3.5 uA from an ideal source,
+with its gate at the read level, its drain at ground and its body 50 mV above
+its source. Four plain pfet_01v8 mirrors of W/L 8/4, 16/4, 32/4 and 128/4,
+each with a 1 uA reference branch, drive a string top that an ideal source
+holds at a fixed height above S. The deck sweeps the gate over the two read
+levels, first with the string top 80 mV above S and then 111 mV above S.
+It runs in one ngspice process with one thread and loads the models once. Set
+PDK_ROOT to the kit's location and run it from the repository root:
+
+.. code-block:: console
+
+   $ ngspice -b benches/review/trim_current_headroom_sf.sp
+
+The figures below come from that command with ngspice 45 on the working tree
+on top of commit 864f10a. The headroom is VDD minus S for the tail source and
+VDD minus the string top for the mirror.
+
+.. list-table:: S and headroom at sf, 1.62 V, 27 C
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - 50 mV read
+     - 300 mV read
+   * - S
+     - 1.102 V
+     - 1.352 V
+   * - Headroom of the tail source
+     - 518 mV
+     - 268 mV
+   * - Headroom of the mirror, string top 80 mV above S
+     - 438 mV
+     - 188 mV
+   * - Headroom of the mirror, string top 111 mV above S
+     - 407 mV
+     - 157 mV
+
+At the 50 mV read every mirror gives 0.992 uA to 0.993 uA. The table gives
+the fall of I_L from the 50 mV to the 300 mV read, and the offset that it
+returns of a 5 mV trimmed offset.
+
+.. list-table:: Trim-current mirrors at sf, 1.62 V, 27 C
+   :header-rows: 1
+   :widths: 12 14 18 19 18 19
+
+   * - Mirror W/L
+     - gm/ID of the reference
+     - Fall of I_L, top 80 mV above S
+     - Offset returned, top 80 mV above S
+     - Fall of I_L, top 111 mV above S
+     - Offset returned, top 111 mV above S
+   * - 8/4
+     - 13.1
+     - 1.53 %
+     - 77 uV
+     - 2.64 %
+     - 132 uV
+   * - 16/4
+     - 15.3
+     - 1.12 %
+     - 56 uV
+     - 1.71 %
+     - 86 uV
+   * - 32/4
+     - 16.7
+     - 0.95 %
+     - 47 uV
+     - 1.35 %
+     - 67 uV
+   * - 128/4
+     - 17.4
+     - 0.83 %
+     - 42 uV
+     - 1.10 %
+     - 55 uV
+
+With the plan's 60 mV coarse span the string top sits 80 mV above S, and a
+plain mirror of W/L 16/4 or wider keeps the fall of I_L within the 1.2 % of
+the ladder's share. A mirror of W/L 8/4, which stayed within 2 % in the ss
+setting below, loses 1.53 % at sf. The second height is the 20 mV bottom plus
+the 91 mV coarse span that 4.5 sigma of offset takes at the high resistor
+corner (DR11 and R3-4). The sf corner has nominal resistors, so this height is
+harsher than sf itself. There only the 128/4 mirror stays within 1.2 %. The
+span and the mirror size are outputs of the ladder sizing, which must check
+the ladder's share at the span it picks. The deck includes no mismatch.
+
+The third review round measured S at 1.357 V at the 300 mV read and a fall of
+1.19 % for a 16/4 mirror at sf with its own decks. The figures above lie
+5 mV and 0.07 percentage points below these.
+
+Headroom in the ss setting
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first deck ``benches/review/trim_current_headroom.sp`` holds two plain
+pfet_01v8 mirrors, of W/L 2/4 and 8/4, each with a 1 uA reference branch. One
+voltage source holds both outputs at the top of the string and is swept in a
+single DC sweep from 1.17 V to 1.42 V, VDD minus 0.45 V and VDD minus 0.20 V.
+These heights come from an early estimate of S at ss, 1.09 V and 1.34 V. The
+run uses the ss models at 27 C, VDD 1.62 V and one thread. The third review
+round puts S at ss about 0.05 V below sf at the 300 mV read, so this setting
+leaves the mirror less headroom than the ss corner itself, but more than sf,
+0.20 V against 0.188 V at the 300 mV read. Run it the same way:
 
 .. code-block:: console
 
    $ ngspice -b benches/review/trim_current_headroom.sp
 
-The figures below come from that deck at the ss corner with ngspice 45. The
-returned offset is 5 mV times the fall of I_L.
+The figures below come from that command with ngspice 45 on the working tree
+on top of commit 864f10a. They equal those of the deck's first run.
 
-.. list-table::
+.. list-table:: Trim-current mirrors in the ss setting, 1.62 V, 27 C
    :header-rows: 1
    :widths: 12 14 18 18 14 24
 
@@ -221,18 +464,6 @@ returned offset is 5 mV times the fall of I_L.
      - 1.30 %
      - 65 uV
 
-The case holds for the plan, which fixes no size for the I_L mirror. A plain
-mirror of W/L 2/4 loses three times the 2 % that the residual allows, because
-at its gm/ID its output needs roughly 2/(gm/ID), about 0.26 V, to stay out of
-triode. A plain mirror of W/L 8/4 stays within 2 % at this corner, but its
-65 uV already takes two thirds of the residual_offset limit. The run covers
-the ss corner alone and includes no mismatch.
-
-The fix sets two rules for work that is not built yet. The cal bench takes the
-residual after the search with the chosen code and the all-HRS load at both
-the 50 mV and the 300 mV read, and prints the larger magnitude as
-residual_uv. The I_L source keeps its current within 2 % between the two read
-levels at every corner and supply. At the 300 mV read the
-residual also holds the finite-gain error 300 mV / (1 + A), so the loop gain
-with the all-HRS load must keep that error to a few microvolts as well, for
-example 10 uV at 90 dB.
+A plain mirror of W/L 2/4 loses 6.19 %, five times the ladder's share,
+because at its gm/ID its output needs roughly 2/(gm/ID), about 0.26 V, to stay
+out of triode.

@@ -7,8 +7,9 @@ that drives one row line to a read level of 50 mV or 300 mV. Its input offset
 is trimmed through the n-well body of one input device by a three-stage
 resistor ladder under a 12-bit code.
 
-The guide has four more pages. Device tables describes the gm/ID tables that
-the sizing reads, Input pair trimpair the first cell of the block, Layout
+The guide has five more pages. Device tables describes the gm/ID tables that
+the sizing reads, Amplifier bufcore and its sizing the amplifier and how the
+tool sizes it, Input pair trimpair the first cell of the block, Layout
 primitives the shapes it is drawn from, and Design review findings the cases
 that the plan's review found, with the test that covers each.
 
@@ -33,12 +34,23 @@ and nothing is written.
    * - ``python -m artrim netlist [CELL ...]``
      - Renders each cell's Jinja2 template to an xschem schematic in
        ``build/xschem/`` and netlists it with xschem and the kit's xschemrc to
-       ``build/netlist/CELL.spice``, as a subcircuit in LVS form.
+       ``build/netlist/CELL.spice``, as a subcircuit. The netlist keeps the
+       symbols' simulation form, with mult and the junction areas, so that a
+       Monte Carlo run draws each device's mismatch at its full width.
    * - ``python -m artrim layout [CELL ...]``
      - Draws each cell with klayout.db into ``build/gds/CELL.gds``.
    * - ``python -m artrim tables``
      - Sweeps nfet_01v8 and pfet_01v8 with ngspice at every corner into
        ``build/tables/DEVICE_CORNER.mat`` and checks each table.
+   * - ``python -m artrim size``
+     - Sizes the amplifier bufcore from the tables and writes
+       ``design/sizes.toml`` and ``design/predictions.toml``.
+   * - ``python -m artrim benches``
+     - Writes the loop and supply testbenches from the sizes into
+       ``build/benches/``.
+   * - ``python -m artrim check-predictions``
+     - Simulates bufcore at tt with ngspice and compares the loop gain, the
+       unity-gain frequency and gmb/gm with the predictions.
    * - ``python -m artrim figures``
      - Draws the figures of this guide from the tables into ``doc/figures/``.
 

@@ -10,6 +10,7 @@ import pytest
 from artrim import cells, schematic
 from artrim.layout import trimpair
 from artrim.layout.tech import load_tech
+from netlist_cases import instances
 
 
 @pytest.fixture(scope="module")
@@ -18,7 +19,9 @@ def pair_netlist(tmp_path_factory):
 
 
 def devices(text):
-    return re.findall(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) L=(\S+) W=(\S+) nf=1 m=(\d+)$", text, re.M)
+    """Name, four nets, model, L, W and fingers of each MOS device."""
+    return [(name[1:], *nets, model, parameters["L"], parameters["W"], parameters["m"])
+            for name, (nets, model, parameters) in instances(text).items()]
 
 
 def test_pair_netlist_has_ports_in_order(pair_netlist):
@@ -44,7 +47,16 @@ def test_schematic_and_layout_hold_the_same_fingers(pair_netlist):
 def test_nfet_row_netlist(tmp_path):
     text = cells.build_netlist("nfetrow", tmp_path).read_text()
     assert ".subckt nfetrow G D S VSS\n" in text
-    assert "XM S G D VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=2" in text
+    nets, model, parameters = instances(text)["XM"]
+    assert (nets, model) == (["D", "G", "S", "VSS"], "sky130_fd_pr__nfet_01v8")
+    assert (parameters["L"], parameters["W"], parameters["nf"], parameters["m"]) == ("0.15", "2", "1", "2")
+
+
+def test_fingers_are_a_multiplier_that_the_mismatch_sees(pair_netlist):
+    # the kit divides each device's threshold mismatch by sqrt(w l mult), so mult must equal m
+    for name, (nets, model, parameters) in instances(pair_netlist).items():
+        assert parameters["mult"] == parameters["m"], name
+        assert "ad" in parameters and "as" in parameters, name
 
 
 def fake_xschem(folder, body):

@@ -179,3 +179,30 @@ def test_limits_row_without_name_is_refused(tmp_path):
     limits_path = changed(tmp_path, LIMITS, 'name = "area"\n', "")
     with pytest.raises(SpecError, match=r"spec\[14\].name: missing"):
         compare_with_limits(load_spec(SPEC), limits_path)
+
+
+def test_design_targets_are_read():
+    spec = load_spec(SPEC)
+    assert spec.unity_gain_frequency == pytest.approx(1.5e6)
+    assert spec.offset_sigma == pytest.approx(2e-3)
+
+
+def test_design_targets_are_optional(tmp_path):
+    text = SPEC.read_text()
+    start = text.index("[design]")
+    path = tmp_path / "spec.toml"
+    path.write_text(text[:start] + text[text.index("\n\n", start) + 2:])
+    spec = load_spec(path)
+    assert (spec.unity_gain_frequency, spec.offset_sigma) == (None, None)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("unity_gain_hz = 1.5e6", "unity_gain_hz = 0.0", r"design.unity_gain_hz: 0 Hz is at or below zero"),
+    ("offset_sigma_mv = 2.0", "offset_sigma_mv = -0.1", r"design.offset_sigma_mv: -0.1 mV is at or below zero"),
+    ("offset_sigma_mv = 2.0", "offset_sigma_mv = \"2\"", r"design.offset_sigma_mv: expected a number"),
+    ("offset_sigma_mv = 2.0", "", r"design.offset_sigma_mv: missing"),
+    ("offset_sigma_mv = 2.0", "offset_sigma_mv = 2.0\nspeed = 1", r"design.speed: unknown key"),
+])
+def test_design_targets_are_checked(tmp_path, old, new, message):
+    with pytest.raises(SpecError, match=message):
+        load_spec(changed(tmp_path, SPEC, old, new))

@@ -1,0 +1,270 @@
+Amplifier bufcore and its sizing
+================================
+
+bufcore is the two-stage amplifier of trimbuf. Its first stage is a folded
+cascode around the input pair trimpair, and its second stage is a pfet_01v8
+common-source device that sources the row current, with an nfet_01v8 sink for
+its standing current. ``artrim size`` sizes it from the device tables and
+predicts what ngspice will show. This page describes the circuit, how the
+sizing works, how you run it, and how close its predictions come.
+
+The circuit
+-----------
+
+Every current in bufcore is a mirror of the 1 uA that the row's bias source
+sinks from IBIAS. IBIAS is the gate and drain of the pfet_01v8 reference
+diode, so the trim-current source of the ladder, which is drawn with the
+ladder, takes its gate from IBIAS as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 V to 1.98 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - IBIAS
+     - input
+     - 1 uA sunk to VSS by the row's bias source
+   * - INP
+     - input
+     - read level, 50 mV or 300 mV
+   * - INN
+     - input
+     - inverting input, tied to OUT by the testbench or the row
+   * - OUT
+     - output
+     - row line
+   * - TAIL
+     - analog
+     - the input pair's common source S, where the trim current returns
+   * - TRIM
+     - analog
+     - body of the trimmed input device MA, whose gate is INN
+   * - TRIMREF
+     - analog
+     - body of the reference input device MB, whose gate is INP
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Devices
+     - Role
+   * - MREF, MTAIL, MFEEDN, MFEEDC, MFEEDO
+     - pfet_01v8 sources of one 25/4 finger each per 0.5 uA: the reference
+       diode, the tail and the feeds of three bias diodes
+   * - XPAIR (trimpair)
+     - the ABBA input pair, MA on INN and MB on INP
+   * - MSINKA, MSINKB, MBIASN, MSINKP
+     - nfet_01v8 sinks of the folded cascode in weak inversion at L = 8 um,
+       their bias diode, and the sink of the pfet cascode's bias branch
+   * - MCASNA, MCASNB, MBIASC
+     - nfet_01v8 cascodes and their bias diode
+   * - MCASPA, MCASPB, MLOADA, MLOADB, MBIASP
+     - the cascoded pfet_01v8 mirror that turns the first stage into one
+       output, FIRST, and its cascode's bias diode
+   * - MOUT
+     - pfet_01v8 output device, wide enough to source the all-LRS load at
+       the 300 mV read and 1.62 V with its gate above the cascodes' headroom
+   * - MSINKO, MBIASO, MDECAP
+     - nfet_01v8 output sink, its bias diode, and an nfet_01v8 capacitor on
+       the sink's gate
+   * - RZERO, CMILLER
+     - res_xhigh_po_0p35 nulling resistor and cap_mim_m3_1 Miller capacitor
+       from FIRST to OUT
+
+The output sink sits at a 50 mV drain at the 50 mV read, below its saturation
+voltage. It is biased in weak inversion, where its current there is about
+80 % of its current at the 300 mV read, and the sizing books the larger. In
+that region the sink's gate-drain capacitance is about a third of its gate
+capacitance, so OUT drags the sink's gate along above a few hundred kHz. The
+extra sink current then loads OUT and halves the second stage's gain near the
+loop's crossing. MDECAP holds the sink's gate with four times the sink's own
+gate capacitance, which cuts that coupling to a fifth.
+
+The sizes are in ``design/sizes.toml``, a generated file. Its ``[trim]`` table
+states what the ladder must give: the trim current, the bottom of the coarse
+span above S, and the span of body voltage.
+
+How the sizing works
+--------------------
+
+The sizing follows the gm/ID method. Each device role has a length and a
+current density, chosen once for what the role needs, and the optimiser sets
+five quantities: the tail current, the folded current, the output sink's
+current at the 300 mV read, the Miller capacitance, and the nulling resistance
+as a multiple of 1/gm2 at the phase-margin design case, the all-HRS load at the
+50 mV read. Every other width follows from a current and its density. Every ratio (gm/ID, gds/ID, gmb/gm,
+the capacitances per width, VGS) comes from the tables of the corner, read
+along VGS and interpolated between the tables' grid points of VDS and VSB.
+
+For each corner of ``spec.toml`` and each supply of 1.62 V and 1.98 V, at
+both read levels and with both load cases, the tool solves the bias point of
+the whole amplifier from the tables and evaluates the equations below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Equation
+   * - First-stage gain
+     - gm1 times the cascode resistances up and down in parallel, each
+       (1 + (gm + gmb) R) / gds + R over the resistance R below
+   * - Second-stage gain A2
+     - gm2 / (gds2 + G_sink + G_load), with the sink's conductance at its
+       drain voltage, the read level
+   * - Unity-gain frequency
+     - gm1 A2 / (2 pi Cc (1 + A2)) as the first estimate, written to the
+       predictions as ugf_equation_hz
+   * - Output pole
+     - (gm2 + G2) / (2 pi (C2 + C1 + C1 C2 / Cc)), G2 holding the load and the
+       sink, written as output_pole_hz
+   * - Loop response
+     - the nodes FIRST and OUT solved at each frequency, with gm1, G1 and C1
+       at FIRST, RZERO and CMILLER in series and the output device's
+       gate-drain capacitance between the nodes, and gm2, G2 and C2 at OUT.
+       G2 grows above the zero of the sink's gate, and the folding nodes and
+       the mirror add their poles. The predicted unity-gain frequency and
+       phase margin come from this response.
+   * - Offset sigma
+     - the kit's threshold mismatch of the input pair, the sinks and the
+       mirror load, each referred to the input by its gm over gm1
+   * - Offset drift
+     - at a 5 mV trim, the change of gm1 between the read levels times the
+       share of the folded-cascode devices in the offset, the change of
+       gmb/gm, and 50 mV / A50 minus 300 mV / A300 from the all-HRS loop
+       gains
+
+The optimiser is SciPy's SLSQP. It minimises the quiescent current at tt and
+1.8 V, the larger of the two read levels, under these constraints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Constraint
+     - Where it holds
+   * - Loop gain at least the loop_gain row
+     - all-LRS load, 50 mV read, every corner and both supplies
+   * - Phase margin at least the phase_margin row plus 8 degrees
+     - every load case and read level, every corner and both supplies
+   * - Unity-gain frequency at least the design target
+     - every load case and read level, every corner and both supplies
+   * - Quiescent current at most the quiescent_current row
+     - 1.8 V, no load, both read levels, every corner
+   * - Offset sigma at most the design target
+     - every corner
+   * - Drift at most 60 uV at a 5 mV trim
+     - every corner and supply
+   * - Saturation with 50 mV above 2/(gm/ID)
+     - every device of the signal path, every condition
+   * - Trim source below the whole span
+     - 50 mV of saturation headroom and at most 1.2 % change of the trim
+       current between the read levels, every corner and supply
+   * - Folded current at least a quarter of the sink current
+     - every condition
+
+The rows of the specification set no speed and no untrimmed offset, so
+``spec.toml`` gives the sizing two design targets in its ``[design]`` table:
+a unity-gain frequency of at least 1.5 MHz and an offset sigma of at most
+2 mV. The sigma target is the plan's estimate of the untrimmed offset, for
+which the ladder's span and steps are drawn. The plan's loop budget gave
+2.2 MHz to 4.8 MHz. At 2 MHz the least current met the phase margin and the
+quiescent current with almost nothing to spare on the schematic, so the
+target was set at 1.5 MHz to leave room for the layout. Without either target
+the least current would be a first stage of a few hundred nanoamperes.
+
+The phase margin keeps 8 degrees above the row. On the schematic the loop's
+small model reads 2 to 4 degrees above ngspice, from capacitances that it
+leaves out, and the layout adds wiring. The nulling resistor stays between
+1/gm2 and 1.5/gm2 of the design case. A larger resistor puts its zero below
+the output pole, where the small model no longer holds. A trial that allowed
+three times 1/gm2 came out at 8.4 uA. In sign-off its phase margin was
+44 degrees at ss and 1.62 V, and at tt the model read the phase margin
+31 degrees too high with the all-LRS load at the 300 mV read.
+
+The trim span covers 4.5 sigma of the predicted offset each way at every
+corner, and at least the trim_range row's 5 mV, divided by gmb/gm of the
+trimmed device. The tool keeps the largest over the corners.
+
+The tail and the input pair come in whole fingers, so the tool optimises
+twice. The first run is continuous. It then fixes the tail on whole 0.5 uA
+fingers and the pair on a multiple of four 10 um fingers, and optimises the
+other three quantities again. Last, it rounds every size onto the kit's
+5 nm grid and evaluates the rounded design at every corner and supply, with
+the span settled. The optimiser keeps a small slack on every constraint so
+that the rounding does not break one.
+
+The tables hold no junction capacitance, so the tool adds one drain or
+source diffusion per device on each node, at 0.57 fF per um of finger for
+nfet_01v8 and 0.48 fF for pfet_01v8. These are ngspice 45's figures at tt and
+0.3 V of reverse bias, with the schematic's default junction areas.
+
+Running the sizing
+------------------
+
+Run it from the repository root after ``make tables``:
+
+.. code-block:: console
+
+   $ make size
+
+This calls ``python -m artrim size``, which prints each optimiser step and
+writes ``design/sizes.toml`` and ``design/predictions.toml``. Both files are
+committed. The tests size the amplifier again into a temporary folder and
+hold the result equal to the committed files, so the same ``spec.toml`` and
+tables always give the same sizes.
+
+When no sizes meet every constraint, the tool writes nothing and lists, for
+each constraint that it misses at the optimiser's best point, the worst case
+and its value. A ``spec.toml`` that caps the quiescent current at 10 uA, for
+example, ends with this report::
+
+   artrim: no sizes meet every constraint; at the optimiser's best point these bind:
+     phase margin at ff 1.62 V all_hrs 50 mV: 36.62 deg, needs >= 60 deg
+     quiescent current at sf 1.8 V no_load 300 mV: 10.95 uA, needs <= 10 uA
+     unity-gain frequency at ss 1.62 V all_hrs 50 mV: 1.756 MHz, needs >= 2 MHz
+     folded current share at fs 1.98 V all_lrs 50 mV: 0.2453 , needs >= 0.25
+
+``design/predictions.toml`` holds a ``[[point]]`` for every corner, supply of
+1.62 V, 1.8 V and 1.98 V, load case and read level, with the loop gain, the
+unity-gain frequency, the phase margin and gmb/gm. ``[[offset]]`` gives the
+sigma and span of each corner, ``[[drift]]`` the drift terms, the tail
+current and the all-HRS gains of each corner and supply, and ``[[current]]``
+the quiescent current of each corner and read level, branch by branch.
+
+Testbenches
+-----------
+
+``make benches`` writes two testbenches from the sizes into
+``build/benches/``. Both stand in for the ladder with a pfet_01v8 trim-current
+source of the sizes' ``[trim]`` current and an ideal resistor string from its
+drain to TAIL, with TRIM and TRIMREF at the middle of the span.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Testbench
+     - What it prints
+   * - loop
+     - A Tian loop-gain probe at INN, two AC runs per case. gain_db is the DC
+       loop gain with the all-LRS load at the 50 mV read. pm_deg and ugf_hz
+       are the least over both loads at both read levels.
+       gain_hrs_50mv_db and gain_hrs_300mv_db are the all-HRS loop gains.
+   * - supply
+     - iq_ua, the current from VDD without load at the 50 mV and the
+       300 mV read, the larger of the two. IBIAS's 1 uA and the trim current
+       are in it.
+
+Sign-off runs both at every corner, the loop at 1.62 V and 1.98 V and the
+supply at 1.8 V. Their rows wait on the pending list until the whole block is
+laid out.

@@ -5,8 +5,10 @@ PMOS-input two-stage buffer whose input offset is trimmed through the n-well bod
 three-stage resistor ladder. The tool writes the block's schematics from Jinja2 templates, netlists them with
 xschem, draws the layouts with klayout.db from its own primitives and hands both to sign-off.
 
-This release builds the gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, the input pair `trimpair` and a
-test row of nfet_01v8 fingers `nfetrow`, and reads the specification. The user guide is in `doc/`.
+This release builds the gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, sizes the amplifier `bufcore` from
+them and checks its predictions against ngspice, draws `bufcore`, the input pair `trimpair` and a test row of
+nfet_01v8 fingers `nfetrow` as schematics, lays out `trimpair` and `nfetrow`, and reads the specification. The user
+guide is in `doc/`.
 
 ## Set-up
 
@@ -36,19 +38,23 @@ that everything that failed stands on the list of open items in `signoff/pending
 
 The device tables are written in pygmid's format and read through pygmid's lookup. pygmid extrapolates without
 warning outside its grid, so artrim checks every lookup against the table's axes and against the gm/ID or ID/W
-that the device reaches, and refuses one outside. SciPy's optimiser comes in with the sizing step.
+that the device reaches, and refuses one outside. The sizing step minimises the quiescent current with SciPy's
+SLSQP optimiser under the specification's rows at every corner.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
+| `make size` | sizes the amplifier into `design/sizes.toml` and `design/predictions.toml` (committed) |
+| `make check-predictions` | compares the predictions with ngspice at tt on the schematic netlist |
 | `make netlist` | renders `templates/*.sch.j2` to `build/xschem/` and netlists them to `build/netlist/` |
+| `make benches` | writes the loop and supply testbenches to `build/benches/` |
 | `make gds` | draws `build/gds/trimpair.gds` and `build/gds/nfetrow.gds` |
 | `make tables` | sweeps nfet_01v8 and pfet_01v8 at every corner into `build/tables/` and checks the tables |
 | `make figures` | draws `doc/figures/pfet_01v8_tables.png` from the tables |
 | `make spec` | reads `spec.toml` and compares it with the locked limits |
-| `make signoff` | both builds, then `signoff run signoff/trimbuf.toml` |
-| `make test` | the tests, after `make tables` |
+| `make signoff` | netlists, layouts and testbenches, then `signoff run signoff/trimbuf.toml` |
+| `make test` | the tests, after `make tables`, `make size` and `make netlist` |
 | `python -m artrim layout --pair 40/1/4` | the input pair at another W/L/fingers, in um |
 
 ## Run times
