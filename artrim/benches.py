@@ -4,10 +4,9 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from artrim import schematic, spec
+from artrim import schematic, spec, tomlfile
 
 LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 PREDICTION_CORNER = "tt"
@@ -31,15 +30,7 @@ def number(value):
 
 
 def load_sizes(path):
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: not valid TOML: {error}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path}: cannot read: {error}") from None
+    return tomlfile.read(path, BenchError)
 
 
 def _table(sizes, *keys):

@@ -1,11 +1,10 @@
 """Cells that the tool builds."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from artrim import schematic
+from artrim import schematic, tomlfile
 from artrim.layout import nfetrow, trimpair
 from artrim.layout.primitives import LayoutError
 from artrim.layout.tech import GRID
@@ -146,15 +145,7 @@ def read_size(path, place, table, models, keys):
 
 def load_sizes(path):
     """Read a sizes file, checking each size against the grid and the kit's limits."""
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise CellError(f"{path}: no such sizes file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CellError(f"{path}: not valid TOML: {error}") from None
-    except OSError as error:
-        raise CellError(f"{path}: cannot read: {error.strerror}") from None
+    data = tomlfile.read(path, CellError, "sizes file")
 
     # devices, resistors and capacitors
     entries = {}

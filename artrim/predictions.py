@@ -7,11 +7,10 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from artrim import benches, schematic, spec
+from artrim import benches, schematic, spec, tomlfile
 
 CORNER = "tt"
 VDD = 1.8
@@ -70,15 +69,7 @@ def _case_label(case):
 
 def read_points(path, cases):
     """The predicted points at the typical corner and nominal supply, one for each case."""
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise PredictionError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PredictionError(f"{path}: not valid TOML: {error}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PredictionError(f"{path}: cannot read: {error}") from None
+    data = tomlfile.read(path, PredictionError)
 
     points = data.get("point")
     if not isinstance(points, list) or not points:

@@ -3,11 +3,12 @@
 import json
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from types import MappingProxyType
 from typing import Any, Mapping
+
+from artrim import tomlfile
 
 # Kit
 KIT = "sky130"
@@ -146,17 +147,7 @@ def _show(value: Any) -> str:
 
 
 def _read(path: str | Path) -> dict:
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML: {error}") from None
-    except UnicodeDecodeError:
-        raise SpecError(f"{path}: not valid TOML: not UTF-8 text") from None
-    except OSError as error:
-        raise SpecError(f"{path}: cannot read: {error.strerror}") from None
+    return tomlfile.read(path, SpecError)
 
 
 class _Table:
