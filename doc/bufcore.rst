@@ -223,16 +223,19 @@ committed. The tests size the amplifier again into a temporary folder and
 hold the result equal to the committed files, so the same ``spec.toml`` and
 tables always give the same sizes.
 
+SLSQP finds the least current near where it starts, so the tool starts it
+from three fixed points and keeps the least result that meets every
+constraint. The run is the same every time.
+
 When no sizes meet every constraint, the tool writes nothing and lists, for
 each constraint that it misses at the optimiser's best point, the worst case
-and its value. A ``spec.toml`` that caps the quiescent current at 10 uA, for
+and its value. A ``spec.toml`` that caps the quiescent current at 5 uA, for
 example, ends with this report::
 
    artrim: no sizes meet every constraint; at the optimiser's best point these bind:
-     phase margin at ff 1.62 V all_hrs 50 mV: 36.62 deg, needs >= 60 deg
-     quiescent current at sf 1.8 V no_load 300 mV: 10.95 uA, needs <= 10 uA
-     unity-gain frequency at ss 1.62 V all_hrs 50 mV: 1.756 MHz, needs >= 2 MHz
-     folded current share at fs 1.98 V all_lrs 50 mV: 0.2453 , needs >= 0.25
+     quiescent current at sf 1.8 V no_load 300 mV: 8.512 uA, needs <= 5 uA
+     phase margin at ff 1.62 V all_hrs 50 mV: 54.93 deg, needs >= 63 deg
+     folded current share at fs 1.98 V all_lrs 50 mV: 0.2324 , needs >= 0.25
 
 ``design/predictions.toml`` holds a ``[[point]]`` for every corner, supply of
 1.62 V, 1.8 V and 1.98 V, load case and read level, with the loop gain, the
@@ -268,3 +271,196 @@ drain to TAIL, with TRIM and TRIMREF at the middle of the span.
 Sign-off runs both at every corner, the loop at 1.62 V and 1.98 V and the
 supply at 1.8 V. Their rows wait on the pending list until the whole block is
 laid out.
+
+Results
+-------
+
+The figures in this section come from commit 912c22e and the commit after it,
+which changed no figure. The sizing ran as ``make size`` within
+``.ci/run`` on a clean clone, the prediction check as
+``python -m artrim check-predictions``, the drift and sigma comparisons as
+the tests in ``tests/test_sizing_simulated.py``, and the schematic figures
+as ``signoff run signoff/trimbuf.toml``, all with ngspice 45 on this
+machine's 8 cores.
+
+.. list-table:: The sizes at a glance
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Value
+   * - Quiescent current at tt and 1.8 V
+     - 15.10 uA at the 50 mV read, 16.14 uA at the 300 mV read
+   * - Tail current, folded current per branch
+     - 4.0 uA, 1.5 uA
+   * - Output sink
+     - 4.26 uA at the 50 mV read, 5.29 uA at the 300 mV read
+   * - Input pair
+     - 8 fingers of 7.81/1 um per device
+   * - Miller capacitor, nulling resistor
+     - 30 x 30 um, 1.82 pF, and 19.5 kOhm
+   * - Offset sigma, coarse span
+     - 1.37 mV at tt, 45.2 mV of body voltage
+   * - What binds
+     - the phase margin at ff, 1.62 V, all-HRS and the 50 mV read; the
+       Miller capacitor at the largest that one cap_mim_m3_1 draws; the
+       nulling resistor at 1.5/gm2
+
+The sizing took 117 s and 219 evaluations of the whole design at every corner
+and supply.
+
+The prediction check at tt and 1.8 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 13 13 13 13
+
+   * - Case
+     - Figure
+     - Predicted
+     - Simulated
+     - Error
+     - Bound
+   * - all-LRS, 50 mV
+     - loop gain (dB)
+     - 78.41
+     - 78.95
+     - -0.54 dB
+     - 3 dB
+   * - all-LRS, 50 mV
+     - unity-gain frequency (MHz)
+     - 1.776
+     - 1.789
+     - -0.7 %
+     - 25 %
+   * - all-LRS, 300 mV
+     - loop gain (dB)
+     - 88.82
+     - 89.10
+     - -0.29 dB
+     - 3 dB
+   * - all-LRS, 300 mV
+     - unity-gain frequency (MHz)
+     - 3.316
+     - 3.356
+     - -1.2 %
+     - 25 %
+   * - all-HRS, 50 mV
+     - loop gain (dB)
+     - 85.91
+     - 87.45
+     - -1.54 dB
+     - 3 dB
+   * - all-HRS, 50 mV
+     - unity-gain frequency (MHz)
+     - 2.274
+     - 2.362
+     - -3.7 %
+     - 25 %
+   * - all-HRS, 300 mV
+     - loop gain (dB)
+     - 104.7
+     - 105.2
+     - -0.48 dB
+     - 3 dB
+   * - all-HRS, 300 mV
+     - unity-gain frequency (MHz)
+     - 3.453
+     - 3.487
+     - -1.0 %
+     - 25 %
+   * - every case
+     - gmb/gm of MA
+     - 0.2728 to 0.2732
+     - 0.2727 to 0.2730
+     - +0.1 %
+     - 20 % and sign
+
+The check shows the phase margin without a bound. It read 0.03 to 1.27
+degrees above ngspice in the four cases.
+
+The drift terms at sf and 1.62 V, where the amplifier's share is largest at
+18.0 uV of the 60 uV it may take:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Predicted
+     - Simulated
+     - Error
+   * - Tail current at the 50 mV read
+     - 3.9801 uA
+     - 3.9801 uA
+     - 0.0 %
+   * - Change of the tail current to the 300 mV read
+     - -18.0 nA
+     - -17.9 nA
+     - -0.8 %
+   * - All-HRS loop gain at the 50 mV read
+     - 84.36 dB
+     - 85.66 dB
+     - -13.8 % as a ratio
+   * - All-HRS loop gain at the 300 mV read
+     - 103.00 dB
+     - 103.22 dB
+     - -2.5 % as a ratio
+
+The test compares these within 25 %. Forty bufcore instances in one deck at
+tt with the kit's mismatch and seed 1 give a sample sigma of 1.224 mV about a
+mean of -0.60 mV, against the predicted 1.370 mV, 11.9 % above.
+
+Sign-off holds the schematic of bufcore to three rows at every corner, the
+loop at 1.62 V and 1.98 V and the supply at 1.8 V. Their rows stay open until
+the block is laid out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 35
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - loop_gain
+     - at least 50 dB
+     - 76.53 dB
+     - sf, 1.62 V, 10 runs from 76.53 dB to 80.20 dB
+   * - loop_gain_stretch
+     - at least 66 dB
+     - 76.53 dB
+     - the same runs
+   * - phase_margin
+     - at least 55 degrees
+     - 62.86 degrees
+     - ff, 1.62 V, 10 runs from 62.86 to 76.89 degrees
+   * - quiescent_current
+     - at most 30 uA
+     - 16.19 uA
+     - sf, 1.8 V, 5 runs from 16.13 uA to 16.19 uA
+
+Sign-off also plants the gmb_sign_flipped fault, which flips the sign of
+gmb/gm in the tool's predictions, sizes again and runs the prediction check.
+The check reports the misses, and the fault is caught.
+
+The whole ``.ci/run`` on a clean clone with an empty HOME took 737 s on
+8 cores at commit 912c22e. The tests took 287 s of it, with a second sizing
+that the tests hold equal to the committed files, and the faults of sign-off
+took 115 s.
+
+What the model leaves out
+-------------------------
+
+The tables come from fingers of 10 um, the widest of the kit's model bins.
+Every device finger is 7 um or more, inside that bin, except the nfet_01v8
+cascode bias diode MBIASC, whose 0.42/8 um device needs a current density
+that a wider finger cannot reach at 0.5 uA. In the narrow bin its VGS is up
+to about 30 mV higher, so the sink drains sit about that much above the
+predicted 0.25 V, 0.280 V at tt in ngspice. The sizing's saturation
+margins of 50 mV cover it.
+
+The phase margin of the small model leaves out the tail node, the bodies of
+the input pair and the resistor's own capacitance. On the schematic it read up
+to 1.3 degrees high at tt. The 8 degrees that the sizing keeps above the row
+also stand for the layout's wiring.
