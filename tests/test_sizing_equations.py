@@ -152,3 +152,26 @@ def test_pair_fingers_come_in_fours_nearest_the_tables_width():
     assert sizing.pair_fingers(62.5) == (7.81, 8)
     assert sizing.pair_fingers(87.5) == (10.94, 8)
     assert sizing.pair_fingers(25) == (7.0, 4)
+
+
+def constraint(value, limit, kind, name="phase margin"):
+    return sizing.Constraint(name, "tt 1.8 V", value, limit, kind, 10.0, "deg")
+
+
+def test_constraint_just_past_each_kind_of_limit():
+    assert constraint(63.0, 63.0, "min").met
+    assert not constraint(62.999, 63.0, "min").met
+    assert constraint(30.0, 30.0, "max").met
+    assert not constraint(30.001, 30.0, "max").met
+    assert constraint(62.0, 63.0, "min").describe() == "phase margin at tt 1.8 V: 62 deg, needs >= 63 deg"
+
+
+def test_worst_by_name_keeps_the_least_slack_in_both_orders():
+    low = constraint(61.0, 63.0, "min")
+    high = constraint(70.0, 63.0, "min")
+    other = constraint(29.0, 30.0, "max", "quiescent current")
+    for order in ([low, high, other], [other, high, low]):
+        worst = sizing.worst_by_name(order)
+        assert worst[0] is low
+        assert {entry.name for entry in worst} == {"phase margin", "quiescent current"}
+        assert high not in worst
