@@ -447,7 +447,8 @@ The check reports the misses, and the fault is caught.
 The whole ``.ci/run`` on a clean clone with an empty HOME took 737 s on
 8 cores at commit 912c22e. The tests took 287 s of it, with a second sizing
 that the tests hold equal to the committed files, and the faults of sign-off
-took 115 s.
+took 115 s. Held to 2 cores, the same run took 1076 s at commit 06d7e6e,
+which added only tests.
 
 What the model leaves out
 -------------------------

@@ -136,8 +136,8 @@ Findings
        run, measured as soon as the cal bench exists. The table sweep is
        built. At commit 38d295f it took 189 s of a 260 s CI run on 8 cores
        and 655 s of a 729 s CI run on 2 cores. With the sizing, the
-       prediction check and the loop and supply benches, CI took 737 s on
-       8 cores at commit 912c22e. It was not run on 2 cores.
+       prediction check and the loop and supply benches, CI took 686 s on
+       8 cores and 1076 s on 2 cores at commit 06d7e6e.
    * - DR9
      - Sign-off fails a figure that meets a lone maximum only by its sign. A
        signed residual_uv therefore fails the samples of one sign or passes a

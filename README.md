@@ -68,5 +68,7 @@ The times below come from runs on this machine, which has 8 cores. Each names th
 | `make tables` within the first of those runs, 80 ngspice runs on 8 cores | 38d295f | 189 s |
 | `make tables` within the second, on 2 cores | 38d295f | 655 s |
 | `signoff run signoff/trimbuf.toml` on built files | 552fdb6 | 8.6 s |
-| `.ci/run` on a clean clone with an empty HOME, with the sizing, the prediction check and the loop and supply testbenches | 912c22e | 737 s |
-| `make size` within that run | 912c22e | 117 s |
+| `.ci/run` on a clean clone with an empty HOME, with the sizing, the prediction check and the loop and supply testbenches | 06d7e6e | 686 s |
+| `.ci/run` on another clean clone with an empty HOME, held to 2 cores with `taskset -c 0,1` | 06d7e6e | 1076 s |
+| `make size` within the first of those runs, on 8 cores | 06d7e6e | 103 s |
+| `make size` within the second, on 2 cores | 06d7e6e | 112 s |
