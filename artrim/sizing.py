@@ -1,11 +1,12 @@
 """Amplifier sizing."""
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
-from artrim import curves, lookup
+from artrim import cells, curves, lookup
+from artrim.layout import tech
 
 # bias family
 UNIT_CURRENT = 0.5e-6  # A, one finger of every IBIAS mirror
@@ -42,21 +43,21 @@ MAXIMUM_FINGER = 10.0  # um
 
 # bias diodes for the cascode gates
 DIODE_LENGTHS = (1.0, 2.0, 4.0, 8.0)  # um
-MINIMUM_WIDTH = 0.42  # um, the kit's least MOS width
+MINIMUM_WIDTH = cells.LIMITS["nfet_01v8"]["width_um"][0] / 1000  # um, the kit's least MOS width
 BIN_WIDTH = 7.0  # um, least finger in the model bin of the tables; narrower fingers differ by tens of mV
-GRID = 0.005  # um, the kit's manufacturing grid
+GRID = tech.GRID / 1000  # um, the kit's manufacturing grid
 
 # compensation
 # cap_mim_m3_1 is Ca (W + dW) (L + dW) in the kit's model, Ca in F/um2 and dW in um
 MIM = {"low": (1.78e-15, 0.055), "nominal": (2.0e-15, 0.15), "high": (2.23e-15, 0.245)}
-MIM_SIDE = (2.0, 30.0)  # um, the sides that the kit's generator draws
+MIM_SIDE = tuple(side / 1000 for side in cells.LIMITS["cap_mim_m3_1"]["width_um"])  # um, as the kit draws
 
 # res_xhigh_po_0p35 is Rsh (L - dL) / W + 2 Rhead in the kit's model
-RESISTOR_WIDTH = 0.35  # um, drawn
+RESISTOR_WIDTH = cells.LIMITS["res_xhigh_po_0p35"]["width_um"][0] / 1000  # um, drawn
 RESISTOR_BODY = 0.271152  # um, effective width
 RESISTOR_SHORTENING = 0.0592  # um
 RESISTOR = {"low": (1700.0, 97.96), "nominal": (2000.0, 111.95), "high": (2300.0, 125.94)}  # Ohm/sq, Ohm
-RESISTOR_LENGTH = (0.5, 100.0)  # um
+RESISTOR_LENGTH = (cells.LIMITS["res_xhigh_po_0p35"]["length_um"][0] / 1000, 100.0)  # um
 
 # design margins
 SATURATION_MARGIN = 0.05  # V above 2/(gm/ID)

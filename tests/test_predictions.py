@@ -200,11 +200,13 @@ def test_main_fails_without_netlists(tmp_path, monkeypatch, capsys):
     assert "no such netlist" in last_line(capsys)
 
 
-def fake_ngspice(folder, body):
+def fake_ngspice(folder, monkeypatch, body):
+    """Put a script named ngspice first on PATH, with a kit folder set."""
     path = folder / "ngspice"
     path.write_text("#!/bin/sh\n" + body)
     path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return folder
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(folder))
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
@@ -214,18 +216,14 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_failing_ngspice_fails(tmp_path, monkeypatch, capsys):
-    folder = fake_ngspice(tmp_path, "echo broken\nexit 3\n")
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    fake_ngspice(tmp_path, monkeypatch, "echo broken\nexit 3\n")
     assert predictions.main(check_arguments(tmp_path)) == 2
     assert "ngspice exited with 3" in last_line(capsys)
     assert (tmp_path / "run" / "loop.log").read_text() == "broken\n"
 
 
 def test_ngspice_that_prints_nothing_fails(tmp_path, monkeypatch, capsys):
-    folder = fake_ngspice(tmp_path, "exit 0\n")
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
     assert predictions.main(check_arguments(tmp_path)) == 2
     assert "ngspice printed no gain_lrs_50mv_db" in last_line(capsys)
 
