@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 BUILD := build
-CELLS := trimpair nfetrow bufcore
+CELLS := trimpair nfetrow bufcore trimladder
 DRAWN := trimpair nfetrow
 SOURCES := $(wildcard artrim/*.py artrim/layout/*.py) spec.toml
 INSTALLED := $(BUILD)/.installed
@@ -13,9 +13,10 @@ BENCHES := $(BUILD)/benches/loop.sp $(BUILD)/benches/supply.sp
 TABLES := $(BUILD)/tables/.swept
 TABLE_SOURCES := artrim/tables.py artrim/lookup.py artrim/rawfile.py templates/sweep.sp.j2 spec.toml
 DESIGN := design/sizes.toml design/predictions.toml
-SIZING_SOURCES := artrim/sizing.py artrim/curves.py artrim/design.py artrim/lookup.py spec.toml
+SIZING_SOURCES := artrim/sizing.py artrim/ladder.py artrim/curves.py artrim/design.py artrim/lookup.py \
+	templates/ladder_devices.sp.j2 spec.toml
 
-.PHONY: all install netlist gds benches tables size check-predictions figures spec signoff test clean
+.PHONY: all install netlist gds benches tables size check-predictions figures ladder-figure spec signoff test clean
 
 all: netlist gds benches
 
@@ -60,6 +61,19 @@ figures: doc/figures/pfet_01v8_tables.png
 
 doc/figures/pfet_01v8_tables.png: $(TABLES) artrim/figures.py
 	$(PYTHON) -m artrim --build $(BUILD) figures
+
+# The tap figure compares tt with sf, the corner of least cover in the sizing, both at the highest supply.
+LADDER_RUNS := tt sf
+LADDER_VDD := 1.98
+LADDER_TABLES := $(LADDER_RUNS:%=$(BUILD)/ladder/%_$(LADDER_VDD)v/ladder_taps.csv)
+
+ladder-figure: doc/figures/ladder_taps.png
+
+$(BUILD)/ladder/%_$(LADDER_VDD)v/ladder_taps.csv: $(DESIGN) $(BUILD)/netlist/trimladder.spice artrim/ladderbench.py templates/ladder.sp.j2
+	$(PYTHON) -m artrim ladder-bench --corner $* --vdd $(LADDER_VDD) --run $(@D)
+
+doc/figures/ladder_taps.png: $(LADDER_TABLES) artrim/figures.py
+	$(PYTHON) -m artrim figures $(foreach run,$(LADDER_RUNS),--ladder "$(run) $(LADDER_VDD) V=$(BUILD)/ladder/$(run)_$(LADDER_VDD)v/ladder_taps.csv")
 
 spec: $(INSTALLED)
 	$(PYTHON) -m artrim spec

@@ -57,7 +57,7 @@ def _positive(table, where, key):
 
 def trim_source(sizes):
     """The ladder's trim-current source, as the bench stand-in draws it."""
-    table, where = _table(sizes, "device", "MTRIMSOURCE")
+    table, where = _table(sizes, "ladder", "device", "MTRIMSOURCE")
     model = table.get("model")
     if not isinstance(model, str) or not MODEL.fullmatch(model):
         raise BenchError(f"sizes: {where}.model: missing or not a model name")
@@ -133,7 +133,7 @@ def render_benches(sizes, specification, folder):
     return loop, supply
 
 
-def _statements(path):
+def statements(path):
     """Lines of a SPICE netlist with continuations joined and comments dropped."""
     try:
         text = Path(path).read_text()
@@ -155,7 +155,7 @@ def _statements(path):
 
 def _subcircuit(path, name):
     inside = None
-    for line in _statements(path):
+    for line in statements(path):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
             inside = []

@@ -11,12 +11,18 @@ from artrim.layout.tech import GRID
 
 SIZES = Path("design/sizes.toml")
 
-# Smallest and largest sizes in nm that the kit's device generators draw. The
-# res_xhigh_po_0p35 model fixes its width, and a larger MIM capacitor is an array.
+# Smallest and largest sizes in nm that the kit's device generators draw. Each
+# res_xhigh_po model fixes its width, a longer resistor is pieces in series, and a
+# larger MIM capacitor is an array.
+RESISTOR_LENGTH = (500, 100000)
 LIMITS = {
     "nfet_01v8": {"width_um": (420, None), "length_um": (150, None)},
     "pfet_01v8": {"width_um": (420, None), "length_um": (150, None)},
-    "res_xhigh_po_0p35": {"width_um": (350, 350), "length_um": (500, None)},
+    "res_xhigh_po_0p35": {"width_um": (350, 350), "length_um": RESISTOR_LENGTH},
+    "res_xhigh_po_0p69": {"width_um": (690, 690), "length_um": RESISTOR_LENGTH},
+    "res_xhigh_po_1p41": {"width_um": (1410, 1410), "length_um": RESISTOR_LENGTH},
+    "res_xhigh_po_2p85": {"width_um": (2850, 2850), "length_um": RESISTOR_LENGTH},
+    "res_xhigh_po_5p73": {"width_um": (5730, 5730), "length_um": RESISTOR_LENGTH},
     "cap_mim_m3_1": {"width_um": (2000, 30000), "length_um": (2000, 30000)},
 }
 KINDS = {
@@ -54,6 +60,45 @@ BUFCORE_DEVICES = (
 BUFCORE_PAIR = {"G_A": "INN", "G_B": "INP", "D_A": "FOLDA", "D_B": "FOLDB", "S": "TAIL",
                 "BODYA": "TRIM", "BODYB": "TRIMREF", "VSS": "VSS"}
 
+CODE_BITS = 12
+TRIMLADDER_PORTS = ("VDD", "VSS", "S", "IBIAS", *(f"CODE[{bit}]" for bit in reversed(range(CODE_BITS))),
+                    "TRIM", "TRIMREF")
+LADDER_BITS = (4, 4, 4)
+REFERENCE_TAP = 8
+RESISTORS = tuple(model for model in LIMITS if model.startswith("res_xhigh_po_"))
+
+# name: model of each size in [ladder.device]
+LADDER_DEVICES = {
+    "MTRIMSOURCE": "pfet_01v8",
+    "MCOARSE1": "pfet_01v8",
+    "MCOARSE2": "pfet_01v8",
+    "MFINE1": "pfet_01v8",
+    "MFINE2": "pfet_01v8",
+    "MFINER1": "pfet_01v8",
+    "MFINER2": "pfet_01v8",
+    "MNANDP": "pfet_01v8",
+    "MNANDN": "nfet_01v8",
+    "MINVP": "pfet_01v8",
+    "MINVN": "nfet_01v8",
+}
+
+# string: segment and its length and pieces keys in [ladder.string]
+LADDER_STRINGS = {
+    "bottom": {"segment": ("length_um", "pieces")},
+    "coarse": {"step": ("step_length_um", "step_pieces"), "overlap": ("overlap_length_um", "overlap_pieces")},
+    "fine": {"step": ("step_length_um", "step_pieces"), "overlap": ("overlap_length_um", "overlap_pieces")},
+    "finer": {"step": ("step_length_um", "step_pieces")},
+}
+
+# stage and its lowest code bit; tree output, stage, and the string points of taps k + offset
+LADDER_STAGES = (("COARSE", 8), ("FINE", 4), ("FINER", 0))
+LADDER_TREES = (("CLOW", "COARSE", "CL", 0), ("CHIGH", "COARSE", "CU", 1), ("FLOW", "FINE", "FL", 0),
+                ("FHIGH", "FINE", "FU", 1), ("TRIM", "FINER", "T", 0))
+
+# the string points that are nets of their own name elsewhere
+LADDER_NETS = {f"CL{REFERENCE_TAP}": "TRIMREF", "CU16": "TOP", "FL0": "CLOW", "FU16": "CHIGH", "T0": "FLOW",
+               "T15": "FHIGH"}
+
 
 class CellError(Exception):
     """An unknown cell, or sizes that cannot build a cell, was asked for."""
@@ -67,6 +112,25 @@ class Size:
     width: int
     length: int
     fingers: int = 1
+
+
+@dataclass(frozen=True)
+class Segment:
+    """Equal resistor pieces in series: the model, the width and length in nm of one piece, and the pieces."""
+
+    model: str
+    width: int
+    length: int
+    pieces: int
+
+
+@dataclass(frozen=True)
+class Ladder:
+    """The sizes of trimladder: its devices by name, and its segments by string and segment."""
+
+    path: str
+    devices: dict
+    strings: dict
 
 
 @dataclass(frozen=True)
@@ -95,8 +159,8 @@ def microns(nanometres):
     return f"{nanometres / 1000:.3f}".rstrip("0").rstrip(".")
 
 
-def read_length(path, place, table, key, model):
-    """A width or length in um as nm, on the grid and within the kit's limits."""
+def read_length(path, place, table, key, model, limit=None):
+    """A width or length in um as nm, on the grid and within the kit's limits, of limit where it is given."""
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise CellError(f"{path}: [{place}] {key} is not a number: {value!r}")
@@ -105,7 +169,7 @@ def read_length(path, place, table, key, model):
     if abs(exact - nanometres) > 1e-6 or nanometres % GRID:
         raise CellError(f"{path}: [{place}] {key} = {value} is off the {GRID / 1000} um grid")
 
-    least, most = LIMITS[model][key]
+    least, most = LIMITS[model][limit or key]
     if least == most and nanometres != least:
         raise CellError(f"{path}: [{place}] {key} = {value} is not {microns(least)} um, "
                         f"the only {key.removesuffix('_um')} of {model}")
@@ -118,8 +182,8 @@ def read_length(path, place, table, key, model):
     return nanometres
 
 
-def read_size(path, place, table, models, keys):
-    """One table of a sizes file."""
+def check_keys(path, place, table, keys):
+    """A table that holds exactly the keys."""
     if not isinstance(table, dict):
         raise CellError(f"{path}: [{place}] is not a table")
     for key in keys:
@@ -129,18 +193,85 @@ def read_size(path, place, table, models, keys):
         if key not in keys:
             raise CellError(f"{path}: [{place}] has an unknown key {key}")
 
-    # model
+
+def read_model(path, place, table, models):
     model = table.get("model", models[0])
     if model not in models:
         raise CellError(f"{path}: [{place}] model {model!r} is not one of {', '.join(models)}")
+    return model
 
-    # fingers
-    fingers = table.get("fingers", 1)
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise CellError(f"{path}: [{place}] fingers is not a whole number of at least 1: {fingers!r}")
 
+def read_count(path, place, table, key):
+    """A whole number of at least 1, such as fingers or pieces."""
+    count = table.get(key, 1)
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise CellError(f"{path}: [{place}] {key} is not a whole number of at least 1: {count!r}")
+    return count
+
+
+def read_size(path, place, table, models, keys):
+    """One table of a sizes file."""
+    check_keys(path, place, table, keys)
+    model = read_model(path, place, table, models)
+    fingers = read_count(path, place, table, "fingers")
     return Size(model, read_length(path, place, table, "width_um", model),
                 read_length(path, place, table, "length_um", model), fingers)
+
+
+def read_tables(path, place, tables, names):
+    """A table of tables that holds exactly the names."""
+    if not isinstance(tables, dict):
+        raise CellError(f"{path}: [{place}] is not a table of tables")
+    for name in names:
+        if name not in tables:
+            raise CellError(f"{path}: no [{place}.{name}]")
+    for name in tables:
+        if name not in names:
+            raise CellError(f"{path}: [{place}] has an unknown table {name}")
+    return tables
+
+
+def load_ladder(path):
+    """Read the [ladder] of a sizes file as strictly as load_sizes reads the rest."""
+    data = tomlfile.read(path, CellError, "sizes file")
+    if "ladder" not in data:
+        raise CellError(f"{path}: no [ladder]")
+    ladder = data["ladder"]
+    check_keys(path, "ladder", ladder, ("bits", "reference_tap", "device", "string"))
+
+    # code split and reference tap, the only ones drawn
+    bits = ladder["bits"]
+    if not isinstance(bits, list) or [type(bit) for bit in bits] != [int] * len(bits) or tuple(bits) != LADDER_BITS:
+        raise CellError(f"{path}: [ladder] bits = {bits!r} is not {list(LADDER_BITS)}, the only split of the code "
+                        f"that trimladder draws")
+    tap = ladder["reference_tap"]
+    if type(tap) is not int or tap != REFERENCE_TAP:
+        raise CellError(f"{path}: [ladder] reference_tap = {tap!r} is not {REFERENCE_TAP}, the coarse tap that "
+                        f"trimladder draws as TRIMREF")
+
+    # devices
+    devices = {}
+    tables = read_tables(path, "ladder.device", ladder["device"], LADDER_DEVICES)
+    for name, model in LADDER_DEVICES.items():
+        size = read_size(path, f"ladder.device.{name}", tables[name], KINDS["device"],
+                         ("model", "width_um", "length_um", "fingers"))
+        if size.model != model:
+            raise CellError(f"{path}: [ladder.device.{name}] model is {size.model}, not {model}")
+        devices[name] = size
+
+    # strings, whose lengths are those of one piece
+    strings = {}
+    tables = read_tables(path, "ladder.string", ladder["string"], LADDER_STRINGS)
+    for name, segments in LADDER_STRINGS.items():
+        place = f"ladder.string.{name}"
+        table = tables[name]
+        check_keys(path, place, table, ("model", "width_um", *(key for keys in segments.values() for key in keys)))
+        model = read_model(path, place, table, RESISTORS)
+        width = read_length(path, place, table, "width_um", model)
+        strings[name] = {segment: Segment(model, width, read_length(path, place, table, length, model, "length_um"),
+                                          read_count(path, place, table, pieces))
+                         for segment, (length, pieces) in segments.items()}
+    return Ladder(str(path), devices, strings)
 
 
 def load_sizes(path):
@@ -226,6 +357,108 @@ def bufcore_context(path):
     }
 
 
+def sized_device(name, model, gate, drain, source, body, size):
+    return device(name, model, gate, drain, source, body, size.width, size.length, size.fingers)
+
+
+def ladder_net(point):
+    return LADDER_NETS.get(point, point)
+
+
+def resistor(name, segment, low, high):
+    return {"name": name, "model": segment.model, "ends": (low, high), "body": "VSS",
+            "length": microns(segment.length)}
+
+
+def segment_pieces(low, high, segment):
+    """Pieces in series from string point low to string point high, named after both points."""
+    nets = [ladder_net(low), *(f"{low}_{high}_{piece}" for piece in range(1, segment.pieces)), ladder_net(high)]
+    return [resistor(f"R{low}_{high}_{piece}", segment, nets[piece - 1], nets[piece])
+            for piece in range(1, segment.pieces + 1)]
+
+
+def split_string(lower, upper, step, overlap):
+    """Taps 0 to 16, each split into a lower and an upper point by an overlap segment, steps between."""
+    pieces = []
+    for tap in range(17):
+        pieces += segment_pieces(f"{lower}{tap}", f"{upper}{tap}", overlap)
+        if tap < 16:
+            pieces += segment_pieces(f"{upper}{tap}", f"{lower}{tap + 1}", step)
+    return pieces
+
+
+def ladder_resistors(strings):
+    bottom = strings["bottom"]["segment"]
+    coarse, fine, finer = (strings[name] for name in ("coarse", "fine", "finer"))
+
+    # strings from S up
+    pieces = segment_pieces("S", "CL0", bottom)
+    pieces += split_string("CL", "CU", coarse["step"], coarse["overlap"])
+    pieces += split_string("FL", "FU", fine["step"], fine["overlap"])
+    for tap in range(15):
+        pieces += segment_pieces(f"T{tap}", f"T{tap + 1}", finer["step"])
+
+    # one dummy piece at each end of every string
+    ends = (("S", bottom), ("TOP", coarse["step"]), ("CLOW", fine["step"]), ("CHIGH", fine["step"]),
+            ("FLOW", finer["step"]), ("FHIGH", finer["step"]))
+    return pieces + [resistor(f"RDUMMY_{net}", segment, net, net) for net, segment in ends]
+
+
+def nand(output, first, second, sizes):
+    """Two parallel pfets to VDD and two series nfets to VSS."""
+    middle = f"{output}_MID"
+    up, down = sizes["MNANDP"], sizes["MNANDN"]
+    return [sized_device(f"M{output}_PA", "pfet_01v8", first, output, "VDD", "VDD", up),
+            sized_device(f"M{output}_PB", "pfet_01v8", second, output, "VDD", "VDD", up),
+            sized_device(f"M{output}_NA", "nfet_01v8", first, output, middle, "VSS", down),
+            sized_device(f"M{output}_NB", "nfet_01v8", second, middle, "VSS", "VSS", down)]
+
+
+def predecoders(stage, low_bit, sizes):
+    """The complement of each bit, and the active-low group and tap select lines of one stage."""
+    devices = []
+    for bit in range(low_bit, low_bit + 4):
+        devices += [sized_device(f"MCODE_N{bit}_P", "pfet_01v8", f"CODE[{bit}]", f"CODE_N{bit}", "VDD", "VDD",
+                                 sizes["MINVP"]),
+                    sized_device(f"MCODE_N{bit}_N", "nfet_01v8", f"CODE[{bit}]", f"CODE_N{bit}", "VSS", "VSS",
+                                 sizes["MINVN"])]
+
+    # a line is low when its two bits equal its number
+    def literal(bit, value):
+        return f"CODE[{bit}]" if value else f"CODE_N{bit}"
+
+    for line, high_bit in (("HI_N", low_bit + 2), ("LO_N", low_bit)):
+        for number in range(4):
+            devices += nand(f"{stage}_{line}{number}", literal(high_bit + 1, number & 2),
+                            literal(high_bit, number & 1), sizes)
+    return devices
+
+
+def tree(output, stage, string, offset, sizes):
+    """Tap k of the string to a group net through a switch on the tap select line, then a group switch."""
+    devices = []
+    for tap in range(16):
+        devices.append(sized_device(f"M{output}_TAP{tap}", "pfet_01v8", f"{stage}_LO_N{tap % 4}",
+                                    f"{output}_G{tap // 4}", ladder_net(f"{string}{tap + offset}"), "VDD",
+                                    sizes[f"M{stage}1"]))
+    for group in range(4):
+        devices.append(sized_device(f"M{output}_GROUP{group}", "pfet_01v8", f"{stage}_HI_N{group}", output,
+                                    f"{output}_G{group}", "VDD", sizes[f"M{stage}2"]))
+    return devices
+
+
+def trimladder_context(path):
+    ladder = load_ladder(path)
+    sizes = ladder.devices
+    devices = [sized_device("MTRIMSOURCE", "pfet_01v8", "IBIAS", "TOP", "VDD", "VDD", sizes["MTRIMSOURCE"])]
+    for stage, low_bit in LADDER_STAGES:
+        devices += predecoders(stage, low_bit, sizes)
+    for output, stage, string, offset in LADDER_TREES:
+        devices += tree(output, stage, string, offset, sizes)
+    return {"ports": TRIMLADDER_PORTS, "devices": devices, "resistors": ladder_resistors(ladder.strings),
+            "columns": 20, "source": ladder.path}
+
+
 @dataclass(frozen=True)
 class Cell:
     name: str
@@ -242,6 +475,7 @@ CELLS = {
                      trimpair.PORTS, pair_from_sizes),
     "nfetrow": Cell("nfetrow", "nfetrow.sch.j2", nfetrow_context, nfetrow.draw, nfetrow.RowSize(), nfetrow.PORTS),
     "bufcore": Cell("bufcore", "bufcore.sch.j2", bufcore_context, None, SIZES, BUFCORE_PORTS, Path),
+    "trimladder": Cell("trimladder", "trimladder.sch.j2", trimladder_context, None, SIZES, TRIMLADDER_PORTS, Path),
 }
 
 

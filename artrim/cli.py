@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from artrim import benches, cells, design, figures, lookup, predictions, sizing, spec, tables
+from artrim import benches, cells, design, figures, ladder, ladderbench, lookup, predictions, sizing, spec, tables
 from artrim.layout.primitives import LayoutError
 from artrim.layout.tech import TechError
 from artrim.layout.trimpair import PairSize
@@ -75,11 +75,14 @@ def parser():
                                                                  "(default design)")
 
     for name, text in (("benches", "write the loop and supply testbenches from the sizes"),
-                       ("check-predictions", "compare the sizing's predictions with ngspice at tt")):
+                       ("check-predictions", "compare the sizing's predictions with ngspice at tt"),
+                       ("ladder-bench", "simulate trimladder at every code and print the ladder's figures")):
         commands.add_parser(name, help=text, add_help=False)
 
     figure_command = commands.add_parser("figures", help="draw the figures of the user guide from the tables")
     figure_command.add_argument("--output", default="doc/figures", help="folder of the figures (default doc/figures)")
+    figure_command.add_argument("--ladder", action="append", metavar="LABEL=TABLE",
+                                help="draw only the ladder's tap figure from these tap tables of the ladder bench")
     return result
 
 
@@ -126,10 +129,11 @@ def check_tables(specification, folder):
     return 1 if breaches else 0
 
 
-def run_sizing(specification, folder, output):
+def run_sizing(specification, folder, output, build):
     started = time.monotonic()
-    sized, evaluation, result = sizing.size(specification, folder, report=lambda line: print(line, flush=True))
-    for path in design.write(output, sized, evaluation, result, specification):
+    sized, evaluation, result, trimladder, characterised = ladder.size_block(
+        specification, folder, Path(build) / "ladder_devices", report=lambda line: print(line, flush=True))
+    for path in design.write(output, sized, evaluation, result, specification, trimladder, characterised):
         print(f"size: wrote {path}")
     print(f"size: quiescent current {evaluation.objective * 1e6:.2f} uA at tt and 1.8 V; binding:")
     for constraint in result.binding:
@@ -147,6 +151,8 @@ def main(argv=None):
         return benches.main(["--spec", args.spec, *options])
     if args.command == "check-predictions":
         return predictions.main(["--spec", args.spec, *options])
+    if args.command == "ladder-bench":
+        return ladderbench.main(["--spec", args.spec, *options])
     if options:
         parser().error(f"unrecognized arguments: {' '.join(options)}")
     try:
@@ -159,7 +165,13 @@ def main(argv=None):
                 tables.sweep(specification, folder, args.jobs)
             return check_tables(specification, folder)
         if args.command == "size":
-            return run_sizing(specification, Path(args.build) / "tables", args.output)
+            return run_sizing(specification, Path(args.build) / "tables", args.output, args.build)
+        if args.command == "figures" and args.ladder:
+            sources = dict(entry.split("=", 1) for entry in args.ladder if "=" in entry)
+            if len(sources) != len(args.ladder):
+                parser().error("--ladder takes LABEL=TABLE")
+            print(f"figures: wrote {figures.ladder_figure(sources, Path(args.output) / 'ladder_taps.png')}")
+            return 0
         if args.command == "figures":
             for path in figures.draw(specification, Path(args.build) / "tables", args.output):
                 print(f"figures: wrote {path}")

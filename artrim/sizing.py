@@ -12,7 +12,7 @@ from artrim.layout import tech
 UNIT_CURRENT = 0.5e-6  # A, one finger of every IBIAS mirror
 SOURCE_LENGTH = 4.0  # um, PMOS current sources
 SOURCE_DENSITY = 2e-8  # A/um, weak inversion for the least loss of current at low headroom
-TRIM_CURRENT = 1e-6  # A, I_L until the ladder is sized
+TRIM_GUESS = 40e-9  # A, I_L while the amplifier is optimised, before the ladder chooses its source
 TRIM_BOTTOM = 0.02  # V, bottom of the coarse span above S
 
 # input pair
@@ -63,7 +63,6 @@ RESISTOR_LENGTH = (cells.LIMITS["res_xhigh_po_0p35"]["length_um"][0] / 1000, 100
 SATURATION_MARGIN = 0.05  # V above 2/(gm/ID)
 PHASE_RESERVE = 8.0  # degrees above the row, for the poles that the small model leaves out and the layout
 FOLD_SHARE = 0.25  # least folded current as a share of the sink current
-TRIM_SOURCE_CHANGE = 0.012  # the trim current's share of the drift, as a fraction of I_L
 
 # offset and drift
 DRIFT_TRIM = 5e-3  # V, the trim at which the drift is booked
@@ -110,9 +109,14 @@ class Design:
     tail_current: float = 0.0
     fold_current: float = 0.0
     sink_current: float = 0.0
+    trim: object = None
 
     def device(self, name):
         return self.devices[name]
+
+    def trim_current(self, corner, vdd, top):
+        """I_L at a corner, supply and voltage of the top of the coarse string; the guess until the ladder is sized."""
+        return TRIM_GUESS if self.trim is None else self.trim(corner, vdd, top)
 
 
 @dataclass
@@ -370,8 +374,7 @@ class Amplifier:
         for _ in range(20):
             previous = (tail, fold, upper, mirror)
             tail_current, tail_point = self.current("MTAIL", corner, source_gate, vdd - tail)
-            trim_drain = vdd - tail - TRIM_BOTTOM - design.span
-            trim_current, trim_point = self.current("MTRIMSOURCE", corner, source_gate, max(trim_drain, 0.0))
+            trim_current = design.trim_current(corner, vdd, tail + TRIM_BOTTOM + design.span)
             pair_current = tail_current + trim_current
             pair = self.point("MA", corner, tail - fold, body, current=pair_current / 2)
             tail = read + pair.vgs
@@ -406,10 +409,10 @@ class Amplifier:
 
         nodes.update({"TAIL": tail, "FOLD": fold, "UPPER": upper, "MIRROR": mirror, "FIRST": first,
                       "OUT": read, "TOP": tail + TRIM_BOTTOM + design.span})
-        currents.update({"MREF": bias, "MTAIL": tail_current, "MTRIMSOURCE": trim_current,
+        currents.update({"MREF": bias, "MTAIL": tail_current, "trim": trim_current,
                          "pair": pair_current, "MSINKA": sink_current, "fold": fold_current,
                          "MSINKO": output_sink_current, "MOUT": output_current, "load": load_current})
-        points.update({"MREF": reference, "MTAIL": tail_point, "MTRIMSOURCE": trim_point, "MA": pair,
+        points.update({"MREF": reference, "MTAIL": tail_point, "MA": pair,
                        "MSINKA": sink, "MCASNA": cascode_n, "MCASPA": cascode_p, "MLOADA": load,
                        "MCASNB": cascode_n_output, "MCASPB": cascode_p_output, "MOUT": output,
                        "MSINKO": output_sink})
@@ -417,7 +420,6 @@ class Amplifier:
         # saturation margins
         result.saturation = {
             "MTAIL": (vdd - tail) - saturation_voltage(tail_point),
-            "MTRIMSOURCE": trim_drain - saturation_voltage(trim_point),
             "MA": (tail - fold) - saturation_voltage(pair),
             "MSINKA": fold - saturation_voltage(sink),
             "MCASNA": (mirror - fold) - saturation_voltage(cascode_n),
@@ -589,9 +591,8 @@ def build(variables, corners, specification, exact=True, span=0.06, pair=None):
     devices["MTAIL"] = Size("pfet_01v8", unit, SOURCE_LENGTH, fingers_of(tail, exact), tail)
     for name in ("MFEEDN", "MFEEDC", "MFEEDO"):
         devices[name] = Size("pfet_01v8", unit, SOURCE_LENGTH, 1, UNIT_CURRENT)
-    devices["MTRIMSOURCE"] = Size("pfet_01v8", unit, SOURCE_LENGTH, fingers_of(TRIM_CURRENT, exact), TRIM_CURRENT)
     tail_current = devices["MTAIL"].fingers * UNIT_CURRENT
-    pair_current = tail_current + devices["MTRIMSOURCE"].fingers * UNIT_CURRENT
+    pair_current = tail_current + TRIM_GUESS
 
     # input pair
     pair_finger, pair_fingers = pair or (PAIR_FINGER, pair_current / 2 / PAIR_DENSITY / PAIR_FINGER)
@@ -729,7 +730,6 @@ class Evaluation:
     sigma: dict
     spans: dict
     drift: dict
-    trim: dict
     constraints: list
     supply: dict = field(default_factory=dict)
 
@@ -747,7 +747,7 @@ def branches(operating, bias):
     currents = operating.currents
     return {"reference": bias,
             "bias_branches": currents["MFEEDN"] + currents["MFEEDC"] + currents["MFEEDO"] + currents["MSINKP"],
-            "tail": currents["MTAIL"], "trim": currents["MTRIMSOURCE"], "folded": 2 * currents["fold"],
+            "tail": currents["MTAIL"], "trim": currents["trim"], "folded": 2 * currents["fold"],
             "output_sink": currents["MSINKO"]}
 
 
@@ -781,7 +781,7 @@ def evaluate(design, corners, specification, supplies=SUPPLIES):
     hrs = min(specification.load_cases.values(), key=lambda case: 1 / case.resistance).name
     lrs = max(specification.load_cases.values(), key=lambda case: 1 / case.resistance).name
     constraints = []
-    loops, quiescent, sigma, spans, drift, trim, supply = {}, {}, {}, {}, {}, {}, {}
+    loops, quiescent, sigma, spans, drift, supply = {}, {}, {}, {}, {}, {}
 
     # loops
     for corner in specification.corners:
@@ -802,8 +802,6 @@ def evaluate(design, corners, specification, supplies=SUPPLIES):
                                                       specification.unity_gain_frequency * 1e-6, "min", 1.0,
                                                       "MHz"))
                     for name, margin in operating.saturation.items():
-                        if name == "MTRIMSOURCE":
-                            continue
                         constraints.append(Constraint(f"headroom of {name}", where, margin, SATURATION_MARGIN,
                                                       "min", 0.1, "V"))
                     share = operating.currents["fold"] / operating.currents["MSINKA"]
@@ -833,7 +831,7 @@ def evaluate(design, corners, specification, supplies=SUPPLIES):
         spans[corner.name] = 2 * reach / abs(operating.figures["gmb_gm"])
     span = max(spans.values())
 
-    # drift between the read levels and the trim source
+    # drift between the read levels
     for corner in specification.corners:
         for vdd in sorted(set(supplies) | {corner.vdd}):
             low = loops[(corner.name, vdd, hrs, lowest)]
@@ -852,29 +850,8 @@ def evaluate(design, corners, specification, supplies=SUPPLIES):
             where = f"{corner.name} {vdd:g} V"
             constraints.append(Constraint("offset drift", where, total * 1e6, DRIFT_LIMIT * 1e6, "max", 10.0, "uV"))
 
-            # trim source below the whole span
-            source_gate = low.points["MREF"].vgs
-            currents = []
-            margins = []
-            for operating in (low, high):
-                drain = vdd - operating.nodes["TAIL"] - TRIM_BOTTOM - span
-                if drain <= 0:
-                    margins.append(drain)
-                    currents.append(0.0)
-                    continue
-                current, point = amplifier.current("MTRIMSOURCE", corner.name, source_gate, drain)
-                currents.append(current)
-                margins.append(drain - saturation_voltage(point))
-            change = abs(currents[1] / currents[0] - 1) if currents[0] > 0 else 1.0
-            trim[(corner.name, vdd)] = {"headroom_50mv_v": margins[0], "headroom_300mv_v": margins[1],
-                                        "change_pct": change * 100}
-            constraints.append(Constraint("headroom of the trim source", where + " 300 mV", margins[1],
-                                          SATURATION_MARGIN, "min", 0.1, "V"))
-            constraints.append(Constraint("trim current change", where, change * 100, TRIM_SOURCE_CHANGE * 100,
-                                          "max", 1.0, "%"))
-
     return Evaluation(design=design, loops=loops, quiescent=quiescent, sigma=sigma, spans=spans, drift=drift,
-                      trim=trim, constraints=constraints, supply=supply)
+                      constraints=constraints, supply=supply)
 
 
 # Optimiser
@@ -886,7 +863,7 @@ VARIABLES = ("tail current", "folded current", "output sink current", "Miller ca
              "nulling resistance over 1/gm2")
 SCALES = (1e-6, 1e-6, 1e-6, 1e-12, 1.0)
 UNITS = ("uA", "uA", "uA", "pF", "/gm2")
-BOUNDS = ((TRIM_CURRENT * 1e6, 20.0), (0.5, 10.0), (1.0, 40.0),
+BOUNDS = ((1.0, 20.0), (0.5, 10.0), (1.0, 40.0),
           (capacitor_value(MIM_SIDE[0]) * 1e12, capacitor_value(MIM_SIDE[1]) * 1e12), NULLING_RANGE)
 # SLSQP finds the least current near where it starts, so the sizing starts from each of these and keeps
 # the least that meets every constraint.
@@ -1002,9 +979,9 @@ def infeasible(result):
     raise SizingError(f"no sizes meet every constraint; at the optimiser's best point these bind:\n{lines}")
 
 
-def size(specification, tables, report=print):
+def size(specification, tables, report=print, corners=None):
     """Optimise, round onto the grid and evaluate everywhere; raise with the binding constraints if none fits."""
-    corners = Corners(specification, tables)
+    corners = corners or Corners(specification, tables)
     results = []
     for number, start in enumerate(STARTS, start=1):
         report(f"size: start {number} of {len(STARTS)}: {start}")
@@ -1021,7 +998,7 @@ def size(specification, tables, report=print):
 
     # fix the tail and the pair on whole fingers, and optimise the rest again
     tail = math.ceil(result.variables[0] / UNIT_CURRENT - 1e-6) * UNIT_CURRENT
-    pair_current = tail + fingers_of(TRIM_CURRENT, False) * UNIT_CURRENT
+    pair_current = tail + TRIM_GUESS
     pair = pair_fingers(pair_current / 2 / PAIR_DENSITY)
     start = (tail / SCALES[0],) + tuple(value / scale for value, scale in zip(result.variables[1:], SCALES[1:]))
     bounds = ((start[0], start[0]),) + BOUNDS[1:]

@@ -14,7 +14,10 @@ The circuit
 Every current in bufcore is a mirror of the 1 uA that the row's bias source
 sinks from IBIAS. IBIAS is the gate and drain of the pfet_01v8 reference
 diode, so the trim-current source of the ladder, which is drawn with the
-ladder, takes its gate from IBIAS as well.
+ladder, takes its gate from IBIAS as well. The ladder's sizing chooses that
+source, as the page Trim ladder trimladder and its sizing describes in its
+section The sizing. It carries about 51 nA at tt, which joins the tail
+current at the pair's source S.
 
 .. list-table::
    :header-rows: 1
@@ -166,9 +169,6 @@ The optimiser is SciPy's SLSQP. It minimises the quiescent current at tt and
      - every corner and supply
    * - Saturation with 50 mV above 2/(gm/ID)
      - every device of the signal path, every condition
-   * - Trim source below the whole span
-     - 50 mV of saturation headroom and at most 1.2 % change of the trim
-       current between the read levels, every corner and supply
    * - Folded current at least a quarter of the sink current
      - every condition
 
@@ -202,6 +202,13 @@ other three quantities again. Last, it rounds every size onto the kit's
 5 nm grid and evaluates the rounded design at every corner and supply, with
 the span settled. The optimiser keeps a small slack on every constraint so
 that the rounding does not break one.
+
+The ladder is sized after the amplifier, so the optimiser takes a
+provisional trim current of 40 nA at S. The ladder's sizing chooses the
+trim-current source and holds its headroom and the change of its current
+between the read levels. The tool then evaluates the amplifier again at every
+corner and supply with the current of that source, and the predicted figures
+come from this evaluation.
 
 The tables hold no junction capacitance, so the tool adds one drain or
 source diffusion per device on each node, at 0.57 fF per um of finger for
@@ -275,13 +282,15 @@ laid out.
 Results
 -------
 
-The figures in this section come from commit 912c22e and the commit after it,
-which changed no figure. The sizing ran as ``make size`` within
-``.ci/run`` on a clean clone, the prediction check as
-``python -m artrim check-predictions``, the drift and sigma comparisons as
-the tests in ``tests/test_sizing_simulated.py``, and the schematic figures
-as ``signoff run signoff/trimbuf.toml``, all with ngspice 45 on this
-machine's 8 cores.
+The sizes, the predictions, the prediction check and the drift and sigma
+comparisons, and the schematic figures of sign-off in this section come from
+the working tree of 2026-12-20 that became the commit adding the trim ladder.
+The sizing ran there as ``python -m artrim size``, the prediction check as
+``python -m artrim check-predictions`` on netlists of those sizes, the drift
+and sigma comparisons as the tests in ``tests/test_sizing_simulated.py``, and
+sign-off as ``signoff run signoff/trimbuf.toml``. The run times of
+``.ci/run`` come from commit 912c22e and the commit after it, which changed
+no figure. All ran with ngspice 45 on this machine's 8 cores.
 
 .. list-table:: The sizes at a glance
    :header-rows: 1
@@ -290,24 +299,25 @@ machine's 8 cores.
    * - Quantity
      - Value
    * - Quiescent current at tt and 1.8 V
-     - 15.10 uA at the 50 mV read, 16.14 uA at the 300 mV read
+     - 15.51 uA at the 50 mV read, 16.63 uA at the 300 mV read, the 17 nA
+       of the ladder's decoders included
    * - Tail current, folded current per branch
-     - 4.0 uA, 1.5 uA
+     - 5.0 uA, 1.48 uA
    * - Output sink
-     - 4.26 uA at the 50 mV read, 5.29 uA at the 300 mV read
+     - 4.65 uA at the 50 mV read, 5.77 uA at the 300 mV read
    * - Input pair
-     - 8 fingers of 7.81/1 um per device
+     - 8 fingers of 7.875/1 um per device
    * - Miller capacitor, nulling resistor
-     - 30 x 30 um, 1.82 pF, and 19.5 kOhm
+     - 30 x 30 um, 1.82 pF, and 18.0 kOhm
    * - Offset sigma, coarse span
-     - 1.37 mV at tt, 45.2 mV of body voltage
+     - 1.36 mV at tt, 44.7 mV of body voltage
    * - What binds
-     - the phase margin at ff, 1.62 V, all-HRS and the 50 mV read; the
+     - the phase margin at ff, 1.62 V, all-HRS and the 300 mV read; the
        Miller capacitor at the largest that one cap_mim_m3_1 draws; the
        nulling resistor at 1.5/gm2
 
-The sizing took 117 s and 219 evaluations of the whole design at every corner
-and supply.
+The sizing took 133 s, the ladder's sizing included, and 218 evaluations of
+the amplifier at every corner and supply.
 
 The prediction check at tt and 1.8 V:
 
@@ -323,50 +333,50 @@ The prediction check at tt and 1.8 V:
      - Bound
    * - all-LRS, 50 mV
      - loop gain (dB)
-     - 78.41
-     - 78.95
+     - 78.60
+     - 79.14
      - -0.54 dB
      - 3 dB
    * - all-LRS, 50 mV
      - unity-gain frequency (MHz)
-     - 1.776
-     - 1.789
-     - -0.7 %
+     - 1.786
+     - 1.800
+     - -0.8 %
      - 25 %
    * - all-LRS, 300 mV
      - loop gain (dB)
-     - 88.82
-     - 89.10
-     - -0.29 dB
+     - 88.95
+     - 89.24
+     - -0.28 dB
      - 3 dB
    * - all-LRS, 300 mV
      - unity-gain frequency (MHz)
-     - 3.316
-     - 3.356
-     - -1.2 %
+     - 3.249
+     - 3.284
+     - -1.1 %
      - 25 %
    * - all-HRS, 50 mV
      - loop gain (dB)
-     - 85.91
-     - 87.45
+     - 86.05
+     - 87.60
      - -1.54 dB
      - 3 dB
    * - all-HRS, 50 mV
      - unity-gain frequency (MHz)
-     - 2.274
-     - 2.362
+     - 2.296
+     - 2.385
      - -3.7 %
      - 25 %
    * - all-HRS, 300 mV
      - loop gain (dB)
-     - 104.7
      - 105.2
+     - 105.7
      - -0.48 dB
      - 3 dB
    * - all-HRS, 300 mV
      - unity-gain frequency (MHz)
-     - 3.453
-     - 3.487
+     - 3.471
+     - 3.505
      - -1.0 %
      - 25 %
    * - every case
@@ -376,11 +386,11 @@ The prediction check at tt and 1.8 V:
      - +0.1 %
      - 20 % and sign
 
-The check shows the phase margin without a bound. It read 0.03 to 1.27
+The check shows the phase margin without a bound. It read 0.02 to 1.21
 degrees above ngspice in the four cases.
 
 The drift terms at sf and 1.62 V, where the amplifier's share is largest at
-18.0 uV of the 60 uV it may take:
+17.4 uV of the 60 uV it may take:
 
 .. list-table::
    :header-rows: 1
@@ -391,25 +401,25 @@ The drift terms at sf and 1.62 V, where the amplifier's share is largest at
      - Simulated
      - Error
    * - Tail current at the 50 mV read
-     - 3.9801 uA
-     - 3.9801 uA
+     - 4.9751 uA
+     - 4.9751 uA
      - 0.0 %
    * - Change of the tail current to the 300 mV read
-     - -18.0 nA
-     - -17.9 nA
-     - -0.8 %
+     - -22.5 nA
+     - -22.3 nA
+     - -0.7 %
    * - All-HRS loop gain at the 50 mV read
-     - 84.36 dB
-     - 85.66 dB
-     - -13.8 % as a ratio
+     - 84.48 dB
+     - 85.77 dB
+     - -13.9 % as a ratio
    * - All-HRS loop gain at the 300 mV read
-     - 103.00 dB
-     - 103.22 dB
+     - 103.46 dB
+     - 103.68 dB
      - -2.5 % as a ratio
 
 The test compares these within 25 %. Forty bufcore instances in one deck at
-tt with the kit's mismatch and seed 1 give a sample sigma of 1.224 mV about a
-mean of -0.60 mV, against the predicted 1.370 mV, 11.9 % above.
+tt with the kit's mismatch and seed 1 give a sample sigma of 1.210 mV about a
+mean of -0.60 mV, against the predicted 1.356 mV, 12.0 % above.
 
 Sign-off holds the schematic of bufcore to three rows at every corner, the
 loop at 1.62 V and 1.98 V and the supply at 1.8 V. Their rows stay open until
@@ -425,20 +435,20 @@ the block is laid out.
      - Where
    * - loop_gain
      - at least 50 dB
-     - 76.53 dB
-     - sf, 1.62 V, 10 runs from 76.53 dB to 80.20 dB
+     - 76.70 dB
+     - sf, 1.62 V, 10 runs from 76.70 dB to 80.39 dB
    * - loop_gain_stretch
      - at least 66 dB
-     - 76.53 dB
+     - 76.70 dB
      - the same runs
    * - phase_margin
      - at least 55 degrees
-     - 62.86 degrees
-     - ff, 1.62 V, 10 runs from 62.86 to 76.89 degrees
+     - 63.03 degrees
+     - ff, 1.62 V, 10 runs from 63.03 to 76.78 degrees
    * - quiescent_current
      - at most 30 uA
-     - 16.19 uA
-     - sf, 1.8 V, 5 runs from 16.13 uA to 16.19 uA
+     - 16.67 uA
+     - sf, 1.8 V, 5 runs from 16.61 uA to 16.67 uA
 
 Sign-off also plants the gmb_sign_flipped fault, which flips the sign of
 gmb/gm in the tool's predictions, sizes again and runs the prediction check.
@@ -463,5 +473,5 @@ margins of 50 mV cover it.
 
 The phase margin of the small model leaves out the tail node, the bodies of
 the input pair and the resistor's own capacitance. On the schematic it read up
-to 1.3 degrees high at tt. The 8 degrees that the sizing keeps above the row
+to 1.2 degrees high at tt. The 8 degrees that the sizing keeps above the row
 also stand for the layout's wiring.

@@ -15,8 +15,10 @@ The device tables, the input pair cell trimpair, the test row nfetrow and the
 test that holds spec.toml equal to the locked limits are built. The
 constraints of the sizing step, the loop and supply benches and a test of the
 predicted drift terms against ngspice come with the same change as the
-entries R3-1 to R3-5, and the entries that they cover name them. Everything
-else that an entry names is marked as not built yet.
+entries R3-1 to R3-5, and the entries that they cover name them. The ladder
+sizing, the cell trimladder and its ladder bench with two goals cover DR1,
+DR12 and R3-4. Everything else that an entry names is marked as not built
+yet.
 
 Findings
 --------
@@ -43,8 +45,12 @@ Findings
        50 mV read. The lower span stays within 100 % to 104 % of the upper
        step at every corner, supply, read level and 4-sigma sample. R3-4
        lowers the upper edge where the coarse step is large.
-     - Not built yet. The ladder_cover and ladder_monotonic rows of the ladder
-       bench, and the search_step row of the cal bench.
+     - The ladder sizing, which sizes every overlap segment for a cover of at
+       least 100 % at 4 sigma of res_xhigh_po mismatch with the loading and
+       the switches counted. The ladder_cover and ladder_monotonic rows of
+       the ladder bench on trimladder at every corner, both supplies and both
+       read levels, at schematic level. The search_step row of the cal bench
+       is not built yet.
    * - DR2
      - A step figure that compares the chosen code only with the code below it
        sees a coarse-boundary jump in about one sample in 256. The
@@ -137,7 +143,11 @@ Findings
        built. At commit 38d295f it took 189 s of a 260 s CI run on 8 cores
        and 655 s of a 729 s CI run on 2 cores. With the sizing, the
        prediction check and the loop and supply benches, CI took 686 s on
-       8 cores and 1076 s on 2 cores at commit 06d7e6e.
+       8 cores and 1076 s on 2 cores at commit 06d7e6e. The ladder bench
+       adds ten runs of 240 s to 950 s each, which took 1,194 s of the
+       sign-off run on 8 cores at the commit that adds the trim ladder. All
+       4096 codes at every run would take five to six times as long, so
+       sign-off runs the 736 codes that hold the ladder's figures.
    * - DR9
      - Sign-off fails a figure that meets a lone maximum only by its sign. A
        signed residual_uv therefore fails the samples of one sign or passes a
@@ -172,8 +182,9 @@ Findings
      - Minor
      - The ladder bench holds the bottom of the ladder at the S voltage of
        each read level.
-     - Not built yet. The ladder_cover and ladder_monotonic rows of the
-       ladder bench.
+     - The ladder bench holds S at the pair's predicted source voltage at
+       both read levels, for each corner and supply. Its ladder_cover and
+       ladder_monotonic rows pass at schematic level.
    * - R2-1
      - The search trims at the 50 mV read only, and the same code serves the
        300 mV read. The mirror that sources I_L loses most of its headroom
@@ -262,9 +273,13 @@ Findings
        over the stages. The ladder bench prints cover_max_pct and
        jump_max_uv, each against a goal. The drift budget of R3-1 replaces
        the rule for I_L.
-     - Not built yet. The 40 uV jump goal and cover_max_pct in the ladder
-       sizing, the jump_max_uv and cover_max_pct figures of the ladder
-       bench, and the search_step row of the cal bench.
+     - The ladder sizing holds the jump within 40 uV at every corner and
+       within the 50 uV of search_step at 4 sigma of overlap mismatch, and
+       keeps the 4/4/4 split because it meets both. The ladder bench prints
+       cover_max_pct and jump_max_uv, and the goal jump_max_uv at most 40
+       gates at every corner and both supplies. The goal il_change_pct at
+       most 1.2 holds the ladder's share of the drift budget. The
+       search_step row of the cal bench is not built yet.
    * - R3-5
      - The headroom deck ran at ss, but S is highest at sf. At sf, 1.62 V
        and the 300 mV read, S is 1.357 V, 0.05 V above ss. A 16/4 mirror

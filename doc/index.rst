@@ -7,11 +7,12 @@ that drives one row line to a read level of 50 mV or 300 mV. Its input offset
 is trimmed through the n-well body of one input device by a three-stage
 resistor ladder under a 12-bit code.
 
-The guide has five more pages. Device tables describes the gm/ID tables that
+The guide has six more pages. Device tables describes the gm/ID tables that
 the sizing reads, Amplifier bufcore and its sizing the amplifier and how the
-tool sizes it, Input pair trimpair the first cell of the block, Layout
-primitives the shapes it is drawn from, and Design review findings the cases
-that the plan's review found, with the test that covers each.
+tool sizes it, Trim ladder trimladder and its sizing the ladder and its
+testbench, Input pair trimpair the first cell of the block, Layout primitives
+the shapes it is drawn from, and Design review findings the cases that the
+plan's review found, with the test that covers each.
 
 How the tool works
 ------------------
@@ -43,7 +44,8 @@ and nothing is written.
      - Sweeps nfet_01v8 and pfet_01v8 with ngspice at every corner into
        ``build/tables/DEVICE_CORNER.mat`` and checks each table.
    * - ``python -m artrim size``
-     - Sizes the amplifier bufcore from the tables and writes
+     - Sizes the amplifier bufcore from the tables, then the trim ladder
+       trimladder from ngspice runs of its devices, and writes
        ``design/sizes.toml`` and ``design/predictions.toml``.
    * - ``python -m artrim benches``
      - Writes the loop and supply testbenches from the sizes into
@@ -51,6 +53,10 @@ and nothing is written.
    * - ``python -m artrim check-predictions``
      - Simulates bufcore at tt with ngspice and compares the loop gain, the
        unity-gain frequency and gmb/gm with the predictions.
+   * - ``python -m artrim ladder-bench``
+     - Simulates trimladder at the codes that hold its figures, both read
+       levels, one corner and supply, writes the tap table and prints the
+       ladder's figures. Sign-off runs it at every corner and supply.
    * - ``python -m artrim figures``
      - Draws the figures of this guide from the tables into ``doc/figures/``.
 

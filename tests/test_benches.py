@@ -113,7 +113,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("[device.MTRIMSOURCE]", "[device.MTRIMMER]", "device.MTRIMSOURCE: missing"),
+    ("[ladder.device.MTRIMSOURCE]", "[ladder.device.MTRIMMER]", "ladder.device.MTRIMSOURCE: missing"),
     ("span_mv = 60.0", "span_mv = 0.0", "trim.span_mv: 0.0 is not a positive number"),
     ("bottom_mv = 20.0", "bottom_mv = \"20\"", "trim.bottom_mv: missing or not a number"),
     ("fingers = 2", "fingers = 2.5", "fingers: missing or not a positive integer"),

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design"
 TABLES = ROOT / "build" / "tables"
 QUIESCENT_ROW = 'figure = "supply.iq_ua"\nkind = "binding"\nmax = 30'
+TRIM_ROW = 'figure = "trim.range_mv"\nkind = "binding"\nmin = 5'
 
 
 def artrim(*arguments, cwd=ROOT):
@@ -52,6 +53,17 @@ def test_impossible_quiescent_current_names_what_binds(tmp_path):
     assert result.returncode == 1
     assert "no sizes meet every constraint" in result.stderr
     assert "quiescent current" in result.stderr
+    assert not output.exists()
+
+
+def test_trim_span_out_of_reach_names_what_binds(tmp_path):
+    path = spec_with(tmp_path, TRIM_ROW, TRIM_ROW[:-1] + "30")
+    output = tmp_path / "design"
+    result = artrim("--spec", path, "--build", ROOT / "build", "size", "--output", output)
+    print(result.stderr, flush=True)
+    assert result.returncode == 1
+    assert "no ladder meets every constraint" in result.stderr
+    assert "headroom of the trim source" in result.stderr
     assert not output.exists()
 
 

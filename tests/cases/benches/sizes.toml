@@ -1,6 +1,6 @@
 # Sizes of the bench stand-in for the bench tests, in the layout of design/sizes.toml
 
-[device.MTRIMSOURCE]
+[ladder.device.MTRIMSOURCE]
 model = "pfet_01v8"
 width_um = 8.0
 length_um = 4.0

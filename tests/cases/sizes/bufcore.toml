@@ -107,13 +107,6 @@ width_um = 10.0
 length_um = 8.0
 fingers = 4
 
-# trim-current source of the ladder; the bench stand-in uses it until the ladder exists
-[device.MTRIMSOURCE]
-model = "pfet_01v8"
-width_um = 8.0
-length_um = 4.0
-fingers = 2
-
 [pair]
 width_um = 40.0
 length_um = 1.0

@@ -1,0 +1,488 @@
+Trim ladder trimladder and its sizing
+=====================================
+
+trimladder is the trim of trimbuf. It turns the 12-bit code into the body
+voltage of the trimmed input device, net TRIM, through three cascaded resistor
+strings of res_xhigh_po. ``artrim size`` sizes it after the amplifier, writes
+its sizes into the ``[ladder]`` tables of ``design/sizes.toml`` and its
+predictions into ``design/predictions.toml``, and ``artrim netlist`` draws it
+as an xschem schematic. The ladder testbench then simulates every code at
+every corner, both supplies and both read levels in sign-off. This page
+describes the circuit, the sizing, the testbench and the results.
+
+The circuit
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 V to 1.98 V, and the wells of every pass gate
+   * - VSS
+     - supply
+     - ground, substrate and the bodies of the resistors
+   * - S
+     - analog
+     - the input pair's source node, where the trim current returns
+   * - IBIAS
+     - input
+     - gate of the trim-current source, bufcore's reference diode
+   * - CODE[11:0]
+     - input
+     - calibration code, CMOS levels: [11:8] coarse, [7:4] fine, [3:0] finer
+   * - TRIM
+     - output
+     - body of the trimmed input device
+   * - TRIMREF
+     - output
+     - body of the reference input device, a fixed tap of the coarse string
+
+A long narrow pfet_01v8, MTRIMSOURCE, mirrors the 1 uA reference and drives
+the trim current I_L from VDD into the top of the coarse string. The string
+returns it into S, so that every tap sits a fixed voltage above the input
+pair's source and both body junctions stay reverse-biased at every code.
+
+The coarse string runs from S through a bottom segment of about 20 mV to tap
+0, and on through 16 step segments R to tap 16 at the top. Every tap k is
+split into a lower point CLk and an upper point CUk by an overlap segment r of
+the same resistor model. Coarse code c connects the fine string from CLc to
+CU(c+1), a span of R + 2r, while neighbouring codes lie R + r apart, so each
+fine span overlaps its neighbour by r. The fine string has the same build, 16
+step and 17 overlap segments, and the fine code hangs the finer string across
+one of its segments in the same way. The finer string has 15 equal segments
+with a tap at both ends, and the finer code picks one of its 16 taps onto
+TRIM. TRIMREF is the lower point of coarse tap 8, the middle of the span.
+
+Each stage selects through two-level trees of pfet_01v8 pass gates, 4 x 4
+for 16 taps, with their wells at VDD. The coarse and fine stages have two
+trees each, one for the lower end of the string below and one for its upper
+end. The finer stage has one. Every stage has two NAND2 predecoders of two
+code bits each, with an inverter per bit for the complements, as in an SRAM
+row decoder. A predecoder output is low when its two bits match, and it
+turns on the pass gates that it drives. Every string has a dummy segment at
+both ends, tied to the end net, for the layout.
+
+The sizing
+----------
+
+``artrim size`` sizes the amplifier first, as the page on bufcore describes,
+with a provisional trim current of 40 nA in the pair current. It then
+characterises the ladder's devices with ngspice at every corner, sizes the
+ladder, and evaluates the amplifier again with the ladder's trim current in
+the tail, so that both files come from one consistent design.
+
+Device characterisation
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ladder's devices sit at biases that the gm/ID tables do not hold. A pass
+gate has its gate at 0 V, both ends at the tap voltage and its well up to
+0.98 V above them, and the trim-current source is a narrow device at tens of
+nA. The sizing therefore runs two small ngspice decks per corner, from
+``templates/ladder_devices.sp.j2``, side by side in ``build/ladder_devices/``.
+They give the on-resistance of pass gates of each candidate width along the
+tap voltage at each supply, the current of each candidate source along the
+voltage of the top of the string, the leakage of one inverter and one NAND2,
+and the junction leakage of an off pass gate's drain and of the trimmed input
+device's junctions into its well at 27 C and 125 C. The leakage deck runs with
+a gmin of 1e-18 S, far below the junctions' own conductance, and apart from
+the first deck, which does not converge with so small a gmin.
+
+Constraints
+~~~~~~~~~~~
+
+The sizing solves the ladder's nodal equations for the codes that bound each
+figure, at every corner, both supplies and both read levels. S and gmb/gm at
+each condition come from the amplifier's predictions, the pass-gate
+resistance from the characterisation at the voltage of its tap, and every
+resistor from the kit's model at the corner's resistor value and 27 C. The
+constraints are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Constraint
+     - Holds at
+   * - Cover of each lower stage at least 100 % of the upper step, with 4
+       sigma of res_xhigh_po mismatch on the overlap and the step segments
+     - every corner, supply and read level, with the loading of the upper
+       segment by the lower string and the series pass gates in the solve
+   * - Cover at most 104 % at nominal
+     - every corner, supply and read level
+   * - Jump across a coarse boundary, (c-1,15,15) to (c,0,0), at most
+       40 uV input-referred
+     - every corner, supply and read level, with that corner's resistor value
+   * - The same jump with 4 sigma of overlap mismatch at most 50 uV
+     - every corner, supply and read level
+   * - Each lower string at least 100 times its four series pass gates
+     - at the lowest tap, every corner and supply
+   * - Change of the overlap-to-step ratio between the resistor corners at
+       most 1 %, heads included
+     - low and high resistors
+   * - Change of I_L between the read levels at most 1.2 %
+     - every corner and supply
+   * - Trim-current source at least 100 mV below VDD
+     - every corner, supply and read level
+   * - Span each way from TRIMREF at least half the amplifier's span
+     - every corner, supply and read level
+   * - Finer-string current at least 100 times the junction leakage on TRIM
+       at 27 C
+     - every corner
+   * - Quiescent current with the decoders at most 30 uA at 1.8 V
+     - every corner and both read levels
+   * - Every resistor piece at least 2 um long
+     - every segment
+
+The kit draws res_xhigh_po down to 0.5 um, but its model's voltage coefficient
+turns the resistance negative above about 5 V across such a short piece.
+ngspice's Newton steps can reach that while the code changes and then settle
+on a false solution with volts across the string. A piece of 2 um needs some
+15 V, so the ladder uses no shorter piece.
+
+The junction leakage on TRIM counts the drains of the four output pass gates
+of the finer tree, the four drains and the source on the selected group net,
+and the drain and source junctions of the trimmed input device into its well.
+The kit has no model of the n-well to substrate junction, so that leakage is
+not counted.
+
+Search
+~~~~~~
+
+The sizing tries every combination of four trim-current sources (pfet_01v8
+at L = 8 um, W from 1 um to 4 um), five widths of res_xhigh_po for the coarse
+string, and three widths of the coarse and fine pass gates. For each it sizes
+the coarse string for the span at the lowest trim current and the low
+resistor corner, with 3 % to spare, the bottom segment for 20 mV, the fine
+string to at least 100 times its pass gates and 200 times the coarse segment
+that it loads, and the finer string to at least 100 times its pass gates and
+25 times the fine segment. It then evaluates the ladder once, sets each
+overlap share in the middle of the window that the cover and jump constraints
+leave, and evaluates it again. Of the ladders that meet every constraint it
+keeps the one of least resistor area. Where none does, it names the
+constraints that the best candidate misses and writes nothing.
+
+The chosen ladder
+~~~~~~~~~~~~~~~~~
+
+The sizes below are those of ``design/sizes.toml`` as the working tree of
+2026-12-20 writes it, with each segment's resistance from the kit's formula
+at the nominal corner and 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Part
+     - Size
+     - Value
+   * - Trim-current source MTRIMSOURCE
+     - pfet_01v8, W/L 4/8 um
+     - 51.4 nA at tt, 1.8 V and the 50 mV read
+   * - Bottom segment
+     - res_xhigh_po_0p35, one piece of 54.07 um
+     - 397 kOhm, about 20 mV
+   * - Coarse step segment R
+     - res_xhigh_po_2p85, one piece of 91.62 um
+     - 65.3 kOhm
+   * - Coarse overlap segment r
+     - res_xhigh_po_2p85, one piece of 2.535 um
+     - 1.85 kOhm, 2.76 % of R + r
+   * - Fine step segment R
+     - res_xhigh_po_0p35, one piece of 50.3 um
+     - 369 kOhm
+   * - Fine overlap segment r
+     - res_xhigh_po_0p35, one piece of 8.025 um
+     - 58.7 kOhm, 13.7 % of R + r
+   * - Finer segment
+     - res_xhigh_po_0p35, one piece of 44.205 um, 15 in the string
+     - 324 kOhm
+   * - Coarse and fine tree switches, both levels
+     - pfet_01v8, W/L 4/0.15 um
+     - four in series at most 35.4 kOhm, at ss, 1.98 V and the 50 mV read
+   * - Finer tree switches, both levels
+     - pfet_01v8, W/L 1/0.15 um
+     - carry no current at DC
+   * - NAND2 devices
+     - pfet_01v8 and nfet_01v8, W/L 0.84/0.15 um
+     -
+   * - Inverter devices
+     - pfet_01v8 W/L 0.84/0.15 um, nfet_01v8 W/L 0.42/0.15 um
+     -
+
+The coarse string is 1.08 MOhm between tap 0 and the top, the fine string
+6.90 MOhm, 100 times the coarse segment and 195 times its four pass gates,
+and the finer string 4.86 MOhm. The fine overlap is large because the finer
+string loads each fine segment by about 9 %, which is the same at every
+corner because both strings are the same resistor model. The resistor area
+is 5,470 um2.
+
+The predictions in ``design/predictions.toml`` hold, for every corner,
+supply and read level, I_L, the top of the coarse string, the span each way
+from TRIMREF, the least step, the least and largest cover of each stage, the
+coarse-boundary jump, the finer string's current and the pass gates'
+resistance, and, for every corner, the junction leakage on TRIM at 27 C and
+125 C with its ratio to the finer string's current. Their extremes are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Prediction
+     - Extreme
+     - At
+   * - I_L
+     - 50.4 nA to 52.1 nA
+     - sf 1.62 V 300 mV, fs 1.98 V 50 mV
+   * - Change of I_L between the read levels
+     - at most 0.41 %
+     - sf, 1.62 V
+   * - Span each way from TRIMREF
+     - at least 23.5 mV of body voltage
+     - ff, 1.62 V, 300 mV read
+   * - Least step
+     - 12.8 uV, a finer step
+     - ff, 1.62 V, 50 mV read
+   * - Cover of the fine string
+     - 101.2 % to 102.7 %
+     - sf 1.98 V 50 mV, tt 1.62 V 300 mV
+   * - Cover of the finer string
+     - 102.8 % to 103.3 %
+     - sf 1.98 V 50 mV, ss 1.62 V 300 mV
+   * - Coarse-boundary jump, input-referred
+     - at most 28.2 uV
+     - ss, 1.62 V, 300 mV read
+   * - Finer-string current
+     - at least 45.5 pA
+     - sf, 1.98 V, 50 mV read
+   * - Junction leakage on TRIM over the finer current at 27 C
+     - 722 times
+     - sf
+   * - The same at 125 C
+     - 0.06 times
+     - every corner
+
+At 125 C the junctions of the trimmed input device leak about 0.67 nA and
+those of the finer tree about 0.1 nA out of TRIM, some 17 times the finer
+string's current, so the finer stage does not hold its taps there. The
+specification's corners are all at 27 C, and the tree_leakage stretch row at
+125 C has no testbench yet.
+
+Running the sizing
+~~~~~~~~~~~~~~~~~~
+
+``make size`` runs ``python -m artrim size``, which sizes the amplifier and
+then the ladder. It prints each ladder candidate's trim-current source as it
+goes, and at the end the chosen ladder. If no ladder meets every constraint,
+it names the constraints that the best candidate misses and writes nothing.
+A ``spec.toml`` whose trim_range row asks for 30 mV, for example, needs a
+coarse span of about 220 mV of body voltage, which leaves the trim-current
+source no headroom, and the sizing stops with these lines among others::
+
+     artrim: no ladder meets every constraint; the closest one misses these:
+       trim current change at ss 1.62 V: 56.91 %, needs <= 1.2 %
+       headroom of the trim source at fs 1.62 V 300 mV: -264.4 mV, needs >= 100 mV
+
+The testbench
+-------------
+
+The ladder testbench is ``python -m artrim ladder-bench``, a command bench on
+trimladder in ``signoff/trimbuf.toml``. At each corner and supply it writes a
+deck from ``templates/ladder.sp.j2`` and runs it in one ngspice process with
+one model load. The deck holds S at the input pair's predicted source voltage
+of each read level, from the all-HRS points of ``design/predictions.toml``,
+and feeds the gate of the trim-current source from a copy of bufcore's
+reference diode with the 1 uA bias current. It sets a gmin of 1e-15 S,
+because the default 1 pS across each junction would pass about a tenth of the
+finer string's current, and a reltol of 1e-5, because the default moves a tap
+by up to 0.1 mV.
+
+Each change of a code input costs ngspice tens of Newton iterations on this
+netlist. With a tenth of the present reltol, all 4096 codes at both read
+levels took 25 minutes in one run at tt and 1.62 V. Sign-off therefore runs the 736 codes that hold
+every figure: every coarse and fine code with the finer code at both ends,
+and every finer code at the coarse and fine codes 0, 7, 8 and 15. They give
+every cover, every boundary jump, every coarse and fine step with the stages
+below at their ends, and the finer steps at 16 places. ``--every-code`` runs
+all 4096 codes. The codes run as DC sweeps in the order of the Gray sequence,
+so that one operating point starts from the one before. A point that lands on
+a false solution of the resistor model, with an I_L outside half to twice the
+predicted one or more than 0.5 V between TRIM and TRIMREF, is solved again by
+a sweep in steps of 1/16 of a code from the point before it. A point that is
+still false is solved at the end of the run by source stepping in a 10 us
+transient from 0 V, followed by an operating point that settles it to the
+tolerances of the rest. A point that is false even then fails the run, and so
+does any other operating point that ngspice takes from its transient
+fallback.
+
+The bench writes the tap table ``ladder_taps.csv`` into its run folder, one
+row per code and read level with V(TRIM) - V(TRIMREF) and I_L, for the
+calibration search to read, and prints these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - step_min_uv
+     - The least step of V(TRIM) - V(TRIMREF) of any stage in its own code,
+       the other stages held, signed, in uV of body voltage.
+   * - cover_pct
+     - The least span of a fine or finer string, from its code (c, 0, 0) or
+       (c, f, 0) to (c, 15, 15) or (c, f, 15), over the step of the stage
+       above at that code.
+   * - cover_max_pct
+     - The largest of the same.
+   * - jump_max_uv
+     - The largest jump across a coarse boundary, (c-1, 15, 15) to (c, 0, 0),
+       or a fine boundary, (c, f-1, 15) to (c, f, 0), times the predicted
+       gmb/gm of its read level.
+   * - il_change_pct
+     - The largest change of I_L from the 50 mV to the 300 mV read over the
+       codes.
+
+Sign-off holds step_min_uv to the ladder_monotonic row (at least 0) and
+cover_pct to the ladder_cover row (at least 100 %), at every corner and both
+supplies. Two goals in ``signoff/trimbuf.toml`` bound jump_max_uv to 40 uV and
+il_change_pct to 1.2 %. The rows' layout items stay open until the ladder is
+laid out.
+
+To run the bench outside sign-off, for example at sf and 1.98 V::
+
+    python -m artrim ladder-bench --corner sf --vdd 1.98
+
+It writes into ``build/ladder/sf_1.98v/`` and takes the netlist from
+``build/netlist/trimladder.spice``.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/trimbuf.toml`` on the
+working tree of 2026-12-20 that became the commit adding this page, with
+ngspice 45 on this machine's 8 cores. Each cell gives the bench's figure and,
+in brackets, the sizing's prediction for the same corner and supply. The
+cover is the least of both stages; cover_max_pct has no prediction over every
+code. The last column gives the run's wall time with eight runs side by side,
+and the points solved again by a small-step sweep and by source stepping.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 12 14 14 18
+
+   * - Corner, supply
+     - step_min_uv
+     - cover_pct
+     - cover_max_pct
+     - jump_max_uv
+     - il_change_pct
+     - Run
+   * - tt, 1.62 V
+     - 15.03 (14.98)
+     - 101.43 (101.44)
+     - 103.27
+     - 24.69 (24.66)
+     - 0.314 (0.314)
+     - 796 s, 14 and 4
+   * - tt, 1.98 V
+     - 15.04 (14.99)
+     - 101.36 (101.36)
+     - 103.26
+     - 24.70 (24.66)
+     - 0.149 (0.150)
+     - 260 s, 4 and 0
+   * - ss, 1.62 V
+     - 17.17 (17.11)
+     - 101.39 (101.39)
+     - 103.27
+     - 28.23 (28.17)
+     - 0.361 (0.359)
+     - 534 s, 17 and 2
+   * - ss, 1.98 V
+     - 17.16 (17.09)
+     - 101.26 (101.26)
+     - 103.26
+     - 28.22 (28.16)
+     - 0.152 (0.151)
+     - 269 s, 1 and 0
+   * - ff, 1.62 V
+     - 12.86 (12.82)
+     - 101.47 (101.47)
+     - 103.26
+     - 21.10 (21.09)
+     - 0.280 (0.279)
+     - 242 s, 4 and 0
+   * - ff, 1.98 V
+     - 12.87 (12.84)
+     - 101.42 (101.43)
+     - 103.26
+     - 21.11 (21.11)
+     - 0.147 (0.147)
+     - 312 s, 20 and 0
+   * - sf, 1.62 V
+     - 14.81 (14.76)
+     - 101.36 (101.36)
+     - 103.26
+     - 24.31 (24.28)
+     - 0.407 (0.407)
+     - 459 s, 15 and 1
+   * - sf, 1.98 V
+     - 14.80 (14.75)
+     - 101.23 (101.23)
+     - 103.25
+     - 24.31 (24.28)
+     - 0.154 (0.154)
+     - 625 s, 87 and 1
+   * - fs, 1.62 V
+     - 15.24 (15.19)
+     - 101.48 (101.49)
+     - 103.35
+     - 25.05 (25.02)
+     - 0.260 (0.260)
+     - 944 s, 37 and 9
+   * - fs, 1.98 V
+     - 15.26 (15.21)
+     - 101.43 (101.44)
+     - 103.27
+     - 25.06 (25.03)
+     - 0.146 (0.146)
+     - 405 s, 7 and 2
+
+Every row and goal holds at every corner and supply. The least step is
+12.9 uV at ff and 1.62 V, a finer step, the least cover 101.23 % at sf and
+1.98 V, the largest jump 28.2 uV at ss, and the largest change of I_L 0.41 %
+at sf and 1.62 V. The sizing's network predicts every figure within 0.07 uV,
+0.01 % of cover and 0.06 uV of jump.
+
+Each run loads the models once and simulates 1,472 operating points. With
+ten runs on 8 cores the ladder bench took 1,194 s of the sign-off run.
+
+Checks of the figures
+~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_ladder_bench.py`` runs the bench's own deck at tt and 1.8 V for
+two codes and compares V(TRIM) - V(TRIMREF) with a hand calculation, I_L
+times the summed segments of the kit's formula, with the loading of the
+coarse segment by the fine string and of the fine segment by the finer
+string. Code (11, 5, 9), above TRIMREF, gives 12,649.2 uV against 12,654.3 uV
+by hand, and code (3, 10, 6), below it, -16,301.5 uV against -16,309.6 uV,
+both within 0.05 % against a bound of 2 %.
+``tests/test_ladder_sizing.py`` holds the sizing's nodal solution of one code
+to the same hand calculation within 0.1 %, and ``tests/test_ladder_figures.py``
+holds the figure code to recorded tables with defects just past each limit.
+``tests/test_trimladder_netlist.py`` simulates the decoders at tt for every
+4-bit code of every stage and requires exactly one select line of each
+predecoder to be asserted.
+
+Tap figure
+~~~~~~~~~~
+
+``make ladder-figure`` runs the bench at tt and at sf, the corner of least
+cover, both at 1.98 V, and draws ``doc/figures/ladder_taps.png`` from their
+tap tables with ``python -m artrim figures --ladder``.
+
+.. image:: figures/ladder_taps.png

@@ -6,9 +6,9 @@ three-stage resistor ladder. The tool writes the block's schematics from Jinja2 
 xschem, draws the layouts with klayout.db from its own primitives and hands both to sign-off.
 
 This release builds the gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, sizes the amplifier `bufcore` from
-them and checks its predictions against ngspice, draws `bufcore`, the input pair `trimpair` and a test row of
-nfet_01v8 fingers `nfetrow` as schematics, lays out `trimpair` and `nfetrow`, and reads the specification. The user
-guide is in `doc/`.
+them and checks its predictions against ngspice, sizes the three-stage trim ladder `trimladder`, draws `bufcore`,
+`trimladder`, the input pair `trimpair` and a test row of nfet_01v8 fingers `nfetrow` as schematics, runs the ladder
+testbench in sign-off, lays out `trimpair` and `nfetrow`, and reads the specification. The user guide is in `doc/`.
 
 ## Set-up
 
@@ -45,8 +45,10 @@ SLSQP optimiser under the specification's rows at every corner.
 
 | Command | What it does |
 |---|---|
-| `make size` | sizes the amplifier into `design/sizes.toml` and `design/predictions.toml` (committed) |
+| `make size` | sizes the amplifier and the trim ladder into `design/sizes.toml` and `design/predictions.toml` (committed) |
 | `make check-predictions` | compares the predictions with ngspice at tt on the schematic netlist |
+| `make ladder-figure` | runs the ladder testbench at tt and sf, both at 1.98 V, and draws `doc/figures/ladder_taps.png` |
+| `python -m artrim ladder-bench --corner sf --vdd 1.98` | the ladder testbench outside sign-off, into `build/ladder/` |
 | `make netlist` | renders `templates/*.sch.j2` to `build/xschem/` and netlists them to `build/netlist/` |
 | `make benches` | writes the loop and supply testbenches to `build/benches/` |
 | `make gds` | draws `build/gds/trimpair.gds` and `build/gds/nfetrow.gds` |
