@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 BENCHES := $(BUILD)/benches/loop.sp $(BUILD)/benches/supply.sp
 TABLES := $(BUILD)/tables/.swept
-TABLE_SOURCES := artrim/tables.py artrim/lookup.py artrim/rawfile.py templates/sweep.sp.j2 spec.toml
+TABLE_SOURCES := artrim/tables.py artrim/models.py artrim/lookup.py artrim/rawfile.py templates/sweep.sp.j2 spec.toml
 DESIGN := design/sizes.toml design/predictions.toml
-SIZING_SOURCES := artrim/sizing.py artrim/ladder.py artrim/curves.py artrim/design.py artrim/lookup.py \
+SIZING_SOURCES := artrim/sizing.py artrim/ladder.py artrim/models.py artrim/curves.py artrim/design.py artrim/lookup.py \
 	templates/ladder_devices.sp.j2 spec.toml
 
 .PHONY: all install netlist gds benches tables size check-predictions figures ladder-figure spec signoff test clean

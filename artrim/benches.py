@@ -6,9 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-from artrim import schematic, spec, tomlfile
+from artrim import models, schematic, spec, tomlfile
+from artrim.layout.tech import TechError
 
-LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 PREDICTION_CORNER = "tt"
 GAIN_LOAD = "all_lrs"
 
@@ -181,11 +181,18 @@ def input_device(bufcore, trimpair):
     return f"@m.xdut.{instances[0].lower()}.xma.m{models[0].lower()}"
 
 
+def corner_models(corner, mismatch=False):
+    """The light model cards of a corner, for a deck that runs outside sign-off."""
+    try:
+        return models.model_cards(corner, mismatch)
+    except TechError as error:
+        raise BenchError(f"no model cards of corner {corner.name}: {error}") from None
+
+
 def render_prediction_loop(sizes, specification, bufcore, trimpair, path):
     """The loop deck for a plain ngspice run at the typical corner, printing gmb/gm of MA too."""
     corner = specification.corner(PREDICTION_CORNER)
-    standalone = {"library": LIBRARY, "process": corner.process, "temperature": number(corner.temp),
-                  "vdd": number(corner.vdd),
+    standalone = {"models": corner_models(corner), "temperature": number(corner.temp), "vdd": number(corner.vdd),
                   "netlists": [str(Path(trimpair).resolve()), str(Path(bufcore).resolve())]}
     probe = input_device(bufcore, trimpair)
     context = loop_context(sizes, specification, standalone=standalone, probe=probe)

@@ -11,8 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from artrim import cells, schematic, sizing
-from artrim.layout.tech import kit_path
+from artrim import cells, models, schematic, sizing
 
 # stages
 BITS = (4, 4, 4)  # coarse, fine, finer
@@ -66,7 +65,6 @@ TOP_VOLTAGES = tuple(round(0.9 + 0.01 * index, 3) for index in range(71))  # V, 
 SOURCE_HEADROOM = 0.1  # V, least drain-source voltage of the trim-current source
 LEAK_TEMPERATURES = (27.0, 125.0)
 LEAK_TAP = 1.0  # V, the lowest tap, where the junctions see the most reverse bias
-LIBRARY = "libs.tech/combined/sky130.lib.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -192,7 +190,7 @@ def device_context(specification, corner, design, nodes):
     pair = design.device("MA")
     widths = sorted(set(SWITCH_WIDTHS) | {FINER_SWITCH_WIDTH})
     return {
-        "corner": corner.name, "library": kit_path() / LIBRARY, "process": corner.process,
+        "corner": corner.name, "models": models.model_cards(corner),
         "supplies": (specification.supply_min, specification.supply_nominal, specification.supply_max),
         "bias": f"{specification.bias_current:.6g}",
         "reference": {"length": f"{reference.length:g}", "width": f"{reference.width:g}",

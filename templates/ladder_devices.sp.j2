@@ -1,5 +1,7 @@
 * ladder devices at {{ corner }}: {% if leakage %}junction leakage{% else %}tree switches, trim-current sources and decoder leakage{% endif %}; written by artrim size from templates/ladder_devices.sp.j2
-.lib "{{ library }}" {{ process }}
+{%- for card in models %}
+{{ card }}
+{%- endfor %}
 .temp 27
 .option gmin=1e-15 reltol=1e-5 abstol=1e-15
 

@@ -1,6 +1,8 @@
 * loop: loop gain of bufcore as a unity-gain buffer, Tian probe at INN; written by artrim benches from templates/loop.sp.j2
 {%- if standalone %}
-.lib "{{ standalone.library }}" {{ standalone.process }}
+{%- for card in standalone.models %}
+{{ card }}
+{%- endfor %}
 .temp {{ standalone.temperature }}
 .param vdd={{ standalone.vdd }}
 {%- for path in standalone.netlists %}

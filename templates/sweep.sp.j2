@@ -1,5 +1,7 @@
 * {{ device }} at {{ corner }}, L = {{ length }} um: gm/ID table sweep written by artrim tables
-.lib "{{ library }}" {{ process }}
+{%- for card in models %}
+{{ card }}
+{%- endfor %}
 .temp {{ temperature }}
 
 * device under test, source at ground

@@ -9,7 +9,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from artrim import benches, predictions, schematic
+from artrim import benches, models, predictions, schematic
 from artrim.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,10 +78,20 @@ def test_prediction_deck_loads_the_kit_and_probes_the_trimmed_device(tmp_path, s
     deck = benches.render_prediction_loop(sizes, specification, CASES / "bufcore.spice", CASES / "trimpair.spice",
                                           tmp_path / "loop.sp")
     text = deck.read_text()
-    assert '.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt\n.temp 27\n.param vdd=1.8\n' in text
+    cards = models.model_cards(specification.corner("tt"))
+    assert "\n".join(cards) + "\n.temp 27\n.param vdd=1.8\n" in text
+    assert ".lib" not in text and "corners/" not in text
     assert f'.include "{CASES / "trimpair.spice"}"\n.include "{CASES / "bufcore.spice"}"\n' in text
     probe = "@m.xdut.xpair.xma.msky130_fd_pr__pfet_01v8"
     assert f"let gmb_gm_hrs_300mv = {probe}[gmbs]/{probe}[gm]\n" in text
+
+
+def test_prediction_deck_without_the_kit_fails(tmp_path, monkeypatch, sizes, specification):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "sky130A").mkdir()
+    with pytest.raises(benches.BenchError, match="no model cards of corner tt: .*no such model library"):
+        benches.render_prediction_loop(sizes, specification, CASES / "bufcore.spice", CASES / "trimpair.spice",
+                                       tmp_path / "loop.sp")
 
 
 PAIR = "XPAIR INN INP FOLDA FOLDB TAIL TRIM TRIMREF\n+ VSS trimpair\n"

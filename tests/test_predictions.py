@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from artrim import benches, predictions
+from artrim.layout.tech import kit_path
 from artrim.predictions import FIGURES, PredictionError
 from artrim.spec import load_spec
 
@@ -206,6 +207,7 @@ def fake_ngspice(folder, monkeypatch, body):
     path.write_text("#!/bin/sh\n" + body)
     path.chmod(path.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    (folder / "sky130A").symlink_to(kit_path())
     monkeypatch.setenv("PDK_ROOT", str(folder))
 
 

@@ -84,8 +84,6 @@ def run_ngspice(folder, deck):
     """Figures that one ngspice run of the deck prints, each printed once."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so ngspice cannot find the kit's models"
-    library = Path(os.path.expandvars(benches.LIBRARY))
-    assert library.is_file(), f"{library}: no such model library"
 
     print(f"running ngspice on {folder / deck}", flush=True)
     started = time.monotonic()
@@ -132,7 +130,7 @@ def test_offset_sigma_against_monte_carlo(tmp_path, specification, sizes):
     bufcore, trimpair = netlists(tmp_path / "build")
 
     # one deck of every buffer
-    context = {"count": INSTANCES, "seed": SEED, "library": benches.LIBRARY, "section": f"{corner.process}_mm",
+    context = {"count": INSTANCES, "seed": SEED, "models": benches.corner_models(corner, mismatch=True),
                "temperature": benches.number(corner.temp), "vdd": benches.number(corner.vdd),
                "ibias": benches.number(specification.bias_current), "case": case,
                "source": benches.trim_source(sizes), "string": benches.trim_string(sizes),
@@ -164,7 +162,7 @@ def test_drift_terms_at_sf(tmp_path, specification, sizes):
     bufcore, trimpair = netlists(tmp_path / "build")
 
     # the loop bench at the corner, with the tail current read first
-    standalone = {"library": benches.LIBRARY, "process": corner.process, "temperature": benches.number(corner.temp),
+    standalone = {"models": benches.corner_models(corner), "temperature": benches.number(corner.temp),
                   "vdd": benches.number(DRIFT_VDD), "netlists": [str(trimpair), str(bufcore)]}
     hrs = [hrs_case(specification, level) for level in levels]
     drift = {"load": hrs[0]["load"], "resistance": hrs[0]["resistance"], "capacitance": hrs[0]["capacitance"],

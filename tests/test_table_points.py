@@ -11,13 +11,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from artrim import lookup, tables
+from artrim import lookup, models, tables
 from artrim.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec.toml"
 TABLES = ROOT / "build" / "tables"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 SPICE_INIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
 SIGN = {"nfet_01v8": 1, "pfet_01v8": -1}
 NODES = ("source", "gate", "drain", "body")
@@ -62,10 +61,9 @@ def node_voltages(point, gate):
 
 
 def circuit(device, corner, length, width):
-    library = Path(os.environ["PDK_ROOT"]) / LIBRARY
     return "\n".join([
         f"* {device} at {corner.name}, L = {length:g} um: direct operating points",
-        f'.lib "{library}" {corner.process}',
+        *models.model_cards(corner),
         f".temp {corner.temp:g}",
         f"xm drain gate source body sky130_fd_pr__{device} l={length:g} w={width:g} nf=1",
         *(f"v{node} {node} 0 dc 0 ac 0" for node in NODES),

@@ -9,15 +9,15 @@ from pathlib import Path
 
 import pytest
 
-from artrim import cells, predictions
+from artrim import cells, models, predictions
 from artrim.cli import main
+from artrim.spec import load_spec
 from netlist_cases import instances
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "tests" / "cases" / "ladder" / "sizes.toml"
 BUFCORE_SIZES = ROOT / "tests" / "cases" / "sizes" / "bufcore.toml"
 SPEC = ROOT / "spec.toml"
-LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 PORTS = ("VDD VSS S IBIAS CODE[11] CODE[10] CODE[9] CODE[8] CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] "
          "CODE[1] CODE[0] TRIM TRIMREF")
@@ -254,13 +254,11 @@ def test_netlist_has_no_ideal_element(netlist):
 
 def decoder_deck(netlist_path):
     """One model load, then the 16 codes put on all three stages at once."""
-    library = Path(os.path.expandvars(LIBRARY))
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so ngspice cannot find the kit's models"
-    assert library.is_file(), f"{library}: no such model library"
     codes = " ".join(f"code{bit}" for bit in reversed(range(12)))
     lines = [
         "* decoder logic of trimladder at tt and 1.8 V",
-        f'.lib "{library}" tt',
+        *models.model_cards(load_spec(SPEC).corner("tt")),
         f'.include "{netlist_path}"',
         "VDD vdd 0 1.8",
         "VS s 0 0.9",

@@ -1,5 +1,7 @@
 * offset_monte_carlo: threshold mismatch of {{ count }} unity-gain bufcore buffers in one deck; rendered by tests/test_sizing_simulated.py
-.lib "{{ library }}" {{ section }}
+{%- for card in models %}
+{{ card }}
+{%- endfor %}
 .temp {{ temperature }}
 .option seed={{ seed }}
 .option rshunt=1e12
