@@ -81,8 +81,10 @@ spec: $(INSTALLED)
 signoff: netlist gds benches
 	signoff run signoff/trimbuf.toml
 
+# pytest-xdist's -n auto counts the machine's cores through psutil, not the ones that taskset leaves. The
+# tests go out one at a time, so that the sizing runs of a few minutes each do not queue on one worker.
 test: $(TABLES) $(DESIGN) netlist
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -v -n $$($(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))') --maxschedchunk 1
 
 clean:
 	rm -rf $(BUILD)

@@ -23,6 +23,14 @@ def artrim(*arguments, cwd=ROOT):
                           capture_output=True, text=True)
 
 
+def own_build(tmp_path):
+    """A build folder of the test's own beside the built tables, since `artrim size` runs its ladder decks in it."""
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "tables").symlink_to(TABLES)
+    return build
+
+
 def spec_with(tmp_path, old, new):
     text = (ROOT / "spec.toml").read_text()
     assert old in text
@@ -32,7 +40,7 @@ def spec_with(tmp_path, old, new):
 
 
 def test_sizes_repeat_the_committed_files(tmp_path):
-    result = artrim("--build", ROOT / "build", "size", "--output", tmp_path)
+    result = artrim("--build", own_build(tmp_path), "size", "--output", tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     for name in ("sizes.toml", "predictions.toml"):
         print(f"comparing {name} with the committed one", flush=True)
@@ -48,7 +56,7 @@ def test_generated_files_name_their_generator():
 def test_impossible_quiescent_current_names_what_binds(tmp_path):
     path = spec_with(tmp_path, QUIESCENT_ROW, QUIESCENT_ROW[:-2] + "5")
     output = tmp_path / "design"
-    result = artrim("--spec", path, "--build", ROOT / "build", "size", "--output", output)
+    result = artrim("--spec", path, "--build", own_build(tmp_path), "size", "--output", output)
     print(result.stderr, flush=True)
     assert result.returncode == 1
     assert "no sizes meet every constraint" in result.stderr
@@ -59,7 +67,7 @@ def test_impossible_quiescent_current_names_what_binds(tmp_path):
 def test_trim_span_out_of_reach_names_what_binds(tmp_path):
     path = spec_with(tmp_path, TRIM_ROW, TRIM_ROW[:-1] + "30")
     output = tmp_path / "design"
-    result = artrim("--spec", path, "--build", ROOT / "build", "size", "--output", output)
+    result = artrim("--spec", path, "--build", own_build(tmp_path), "size", "--output", output)
     print(result.stderr, flush=True)
     assert result.returncode == 1
     assert "no ladder meets every constraint" in result.stderr

@@ -56,7 +56,7 @@ SLSQP optimiser under the specification's rows at every corner.
 | `make figures` | draws `doc/figures/pfet_01v8_tables.png` from the tables |
 | `make spec` | reads `spec.toml` and compares it with the locked limits |
 | `make signoff` | netlists, layouts and testbenches, then `signoff run signoff/trimbuf.toml` |
-| `make test` | the tests, after `make tables`, `make size` and `make netlist` |
+| `make test` | the tests, side by side on every core that make may use, after `make tables`, `make size` and `make netlist` |
 | `python -m artrim layout --pair 40/1/4` | the input pair at another W/L/fingers, in um |
 
 ## Run times
