@@ -69,7 +69,8 @@ LADDER_TABLES := $(LADDER_RUNS:%=$(BUILD)/ladder/%_$(LADDER_VDD)v/ladder_taps.cs
 
 ladder-figure: doc/figures/ladder_taps.png
 
-$(BUILD)/ladder/%_$(LADDER_VDD)v/ladder_taps.csv: $(DESIGN) $(BUILD)/netlist/trimladder.spice artrim/ladderbench.py templates/ladder.sp.j2
+$(BUILD)/ladder/%_$(LADDER_VDD)v/ladder_taps.csv: $(DESIGN) $(BUILD)/netlist/trimladder.spice artrim/ladderbench.py \
+		artrim/models.py templates/ladder.sp.j2
 	$(PYTHON) -m artrim ladder-bench --corner $* --vdd $(LADDER_VDD) --run $(@D)
 
 doc/figures/ladder_taps.png: $(LADDER_TABLES) artrim/figures.py

@@ -11,32 +11,27 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from artrim import benches, ladderfigures, schematic, spec, tomlfile
-from artrim.layout.tech import TechError, kit_path
+from artrim import benches, cells, ladderfigures, models, schematic, spec, tomlfile
+from artrim.layout.tech import TechError
 from artrim.tables import SPICE_INIT
 
 GENERATOR = "artrim ladder-bench"
 CELL = "trimladder"
 PORTS = ("VDD", "VSS", "S", "IBIAS", *(f"CODE[{bit}]" for bit in range(11, -1, -1)), "TRIM", "TRIMREF")
 BITS = 12
-PROGRESS_CODES = 256
 
 # Files of the run folder
-DECK = "ladder.sp"
-LOG = "ladder.log"
 HEADER = "header.spice"
 TABLE = "ladder_taps.csv"
 
-# Kit and predictions
-LIBRARY = Path("libs.tech/combined/sky130.lib.spice")
-PASSIVE_FILES = {"res": ("continuous/parameters_res_nom.spice", "continuous/parameters_res_{res}.spice"),
-                 "cap": ("continuous/parameters_cap_nom.spice", "continuous/parameters_cap_{cap}.spice"),
-                 "rescap": ("rescap/res_typical__cap_typical", "rescap/res_{res}__cap_{cap}")}
+# Predictions
 PREDICTION_LOAD = "all_hrs"
 MATCH = 1e-9
 
 # ngspice output
-TRANSIENT_OP = re.compile(r"transient op started", re.IGNORECASE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PROGRESS = re.compile(r"Reference value\s*:\s*(" + NUMBER + r")")
+ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$")
 # A singular matrix or an iteration limit on the way to an operating point is only a warning: ngspice goes on
 # to gmin and source stepping, and reports an error if they fail too.
 # When a Newton iterate diverges, the kit's res_xhigh_po expression overflows and ngspice reports it as an error,
@@ -163,64 +158,36 @@ def subcircuit_ports(path, name):
     raise BenchError(f"{path}: no subcircuit {name}")
 
 
-def passive_name(value, nominal):
-    return nominal if value == "nominal" else value
+def subcircuit_nets(path, name):
+    """The nets of a subcircuit in a SPICE netlist, in lower case: its ports and its elements' nodes."""
+    try:
+        lines = benches.statements(path)
+    except benches.BenchError as error:
+        raise BenchError(str(error)) from None
+    nets, inside = set(), False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+            nets.update(word.lower() for word in words[2:] if "=" not in word)
+        elif words[0].lower() == ".ends" and inside:
+            return nets
+        elif inside and words[0][0].lower() in "xmr":
+            nets.update(word.lower() for word in words[1:] if "=" not in word)
+    raise BenchError(f"{path}: no subcircuit {name}")
 
 
 def corner_header(corner, vdd, path):
     """Models, temperature and supply of a corner, for a run outside sign-off."""
     try:
-        library = kit_path() / LIBRARY
+        cards = models.model_cards(corner)
     except TechError as error:
-        raise BenchError(f"the kit's models cannot be found: {error}") from None
-    if not library.is_file():
-        raise BenchError(f"{library}: no such model library")
+        raise BenchError(f"no model cards of corner {corner.name}: {error}") from None
     lines = [f"* models of corner {corner.name} for {GENERATOR}: process {corner.process}, res {corner.res}, "
-             f"cap {corner.cap}"]
-    if corner.res == "nominal" and corner.cap == "nominal":
-        lines.append(f'.lib "{library}" {corner.process}')
-    else:
-        lines += passive_corner(library, corner)
-    lines += [f".temp {number(corner.temp)}", f".param vdd={number(vdd)}"]
+             f"cap {corner.cap}", *cards, f".temp {number(corner.temp)}", f".param vdd={number(vdd)}"]
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def passive_corner(library, corner):
-    """The cards of the corner's process section with its resistor and capacitor files swapped.
-
-    The kit pairs its passive corners only with typical transistors (sections ll, hh, hl and lh), so a corner
-    that moves both is written out here from its process section.
-    """
-    match = re.search(rf"^\.lib {corner.process}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
-    if not match:
-        raise BenchError(f"{library}: no section {corner.process}")
-    names = {"res": passive_name(corner.res, "nom"), "cap": passive_name(corner.cap, "nom")}
-    typical = {"res": passive_name(corner.res, "typical"), "cap": passive_name(corner.cap, "typical")}
-    cards, swapped = [], set()
-    for line in match[1].splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".include":
-            name = words[1].strip("\"'")
-            for part, (nominal, replacement) in PASSIVE_FILES.items():
-                if name.startswith(nominal):
-                    name = name.replace(nominal, replacement.format(**(typical if part == "rescap" else names)))
-                    swapped.add(part)
-            target = library.parent / name
-            if not target.is_file():
-                raise BenchError(f"{library}: section {corner.process} with res {corner.res} and cap {corner.cap} "
-                                 f"needs {target}, which the kit lacks")
-            cards.append(f'.include "{target}"')
-        elif words[0].startswith("."):
-            cards.append(line.strip())
-    unswapped = sorted(set(PASSIVE_FILES) - swapped)
-    if unswapped:
-        raise BenchError(f"{library}: section {corner.process} names no {', '.join(unswapped)} file to swap for the "
-                         f"passive corner")
-    return cards
 
 
 def choose_run(args, specification):
@@ -249,15 +216,43 @@ def choose_run(args, specification):
     return Run(corner, vdd, folder, netlist, None)
 
 
-SWEEP_FILE = "taps"
 PAIRS_PER_LINE = 8
+PROGRESS_POINTS = 64
+FINER_CODES = 16
+PAIRS_PER_FINER_CODE = 16  # pairs in a row that apply one finer code
 
-# A point outside these bounds is a false solution, which the deck solves again on its own.
+# A point outside these bounds is not solved, and the bench solves it again.
 CURRENT_BAND = (0.5, 2.0)  # I_L over the predicted one
 TAP_MOST = 0.5  # V, V(TRIM) - V(TRIMREF)
-RETRY_STEP = 0.0625  # of the count, in the sweep that solves a false point again; a power of two ends it exactly
-STEPPING = (100e-9, 10e-6)  # s, time step and end of the transient that steps the sources up from 0 V
+# V, TRIM against its applied finer tap; a solved point holds them within about 0.3 nV, the leakage of the
+# finer tree through its two switches, and 1 nV is about 0.05 % of the finer string's current through them
+MISMATCH_MOST = 1e-9
+SMALL_STEP = 0.0625  # of the count; a power of two ends a sweep exactly on the point
+SETTLE = 0.25  # of the count, the solutions of a point solved again that start from its own
 GMIN = 1e-15  # S
+BRIDGE = (0.5, 1.0)  # V, thresholds of the event-driven instance that watches VDD
+
+# Ways of solving, each one ngspice run: the sweep; the points that miss a check, from scratch and then from
+# their own solution; those that still miss, in small steps from the point before
+MODES = ("sweep", "settle", "steps")
+FILES = {mode: f"taps_{mode}.txt" for mode in MODES}
+DECKS = {mode: f"ladder_{mode}.sp" for mode in MODES}
+
+
+@dataclass(frozen=True)
+class Point:
+    """One operating point: a coarse and fine code with the finer code applied there, at one read level."""
+
+    code: int
+    level: int
+
+    @property
+    def pair(self):
+        return self.code // FINER_CODES
+
+    @property
+    def finer(self):
+        return self.code % FINER_CODES
 
 
 def gray_rank(code):
@@ -274,156 +269,226 @@ def ordered(codes):
     return sorted(codes, key=gray_rank)
 
 
-def parts(codes):
-    """The sweep of the codes in parts of PROGRESS_CODES."""
-    return [{"first": first, "last": min(first + PROGRESS_CODES, len(codes)) - 1,
-             "codes": min(first + PROGRESS_CODES, len(codes))} for first in range(0, len(codes), PROGRESS_CODES)]
+def plan(codes, levels=2):
+    """The operating points that give the taps of the codes at every read level.
+
+    TRIM draws no current, so the finer code changes nothing in the strings: one operating point of a coarse and
+    fine pair gives every finer code's tap at once, read on the finer string. The pairs run in Gray order, each
+    at both read levels in turn, and the finer code applied steps through every value along the run, so that
+    each finer code meets the TRIM check at some pairs.
+    """
+    pairs = ordered(sorted({code // FINER_CODES for code in codes}))
+    finer_order = ordered(range(FINER_CODES))
+    points = []
+    for place, pair in enumerate(pairs):
+        finer = finer_order[place // PAIRS_PER_FINER_CODE % FINER_CODES]
+        order = range(levels) if place % 2 == 0 else reversed(range(levels))
+        points += [Point(pair * FINER_CODES + finer, level) for level in order]
+    return points
 
 
-def bit_lines(codes, bit):
-    """Breakpoints of one code bit against the count, where it changes, as PWL pairs in lines."""
+def step_lines(values):
+    """Breakpoints of a value against the count, where it changes, as PWL pairs in lines."""
     pairs = []
     previous = None
-    for place, code in enumerate(codes):
-        value = code >> bit & 1
+    for place, value in enumerate(values):
         if value != previous:
             if previous is not None:
                 pairs.append((place - 0.25, previous))
             pairs.append((place, value))
             previous = value
-    pairs.append((len(codes), previous))
+    pairs.append((len(values), previous))
     words = [f"{place:g}, {value}" for place, value in pairs]
     return [", " + ", ".join(words[start:start + PAIRS_PER_LINE])
             for start in range(0, len(words), PAIRS_PER_LINE)]
 
 
-def render_deck(run, levels, reference, specification, header, path, codes, expected):
-    context = {"header": str(Path(header).resolve()), "netlist": str(run.netlist.resolve()),
+def finer_taps():
+    """Nets of the finer string's taps in trimladder, lowest first."""
+    return [cells.ladder_net(f"T{tap}") for tap in range(FINER_CODES)]
+
+
+def render_deck(run, levels, reference, specification, header, path, points, mode="sweep", again=()):
+    """The deck of one way of solving: the whole sweep, or again the points given, from scratch or in small steps
+    from the point before, each ending in several solutions that start from its own."""
+    shifts = [number(level.tail_v - levels[0].tail_v) for level in levels]
+    context = {"mode": mode, "again": list(again), "file": FILES[mode],
+               "header": str(Path(header).resolve()), "netlist": str(run.netlist.resolve()),
                "vdd": number(run.vdd), "reference": reference, "ibias": number(specification.bias_current),
-               "levels": [{"read_mv": f"{level.read_mv:g}", "tail": number(level.tail_v)} for level in levels],
-               "bits": [{"index": bit, "lines": bit_lines(codes, bit)} for bit in range(BITS)],
-               "codes": len(codes), "parts": parts(codes), "file": SWEEP_FILE, "retry_step": number(RETRY_STEP),
-               "gmin": number(GMIN), "stepping_step": number(STEPPING[0]), "stepping_stop": number(STEPPING[1]),
-               "current_least": number(expected * CURRENT_BAND[0]),
-               "current_most": number(expected * CURRENT_BAND[1]), "tap_most": number(TAP_MOST)}
+               "tail": number(levels[0].tail_v), "levels": [number(level.tail_v) for level in levels],
+               "level_lines": step_lines([shifts[point.level] for point in points]),
+               "bits": [{"index": bit, "lines": step_lines([point.code >> bit & 1 for point in points])}
+                        for bit in range(BITS)],
+               "taps": [f"xdut.{net.lower()}" for net in finer_taps()], "points": len(points),
+               "gmin": number(GMIN), "small_step": number(SMALL_STEP), "settle": number(SETTLE),
+               "bridge_low": number(BRIDGE[0]), "bridge_high": number(BRIDGE[1])}
     return schematic.render("ladder.sp.j2", context, path)
 
 
-def solved_again(path, first, size):
-    """Points solved again, {place in the part: [count, tap, current]}; each line holds the plot's scale first."""
+COLUMNS = 3 + FINER_CODES  # place, I_L, TRIM and the finer taps, each against TRIMREF
+
+
+def read_points(path, count, required=False):
+    """{place: (current, trim, taps)} from one file that the deck wrote; each line holds the plot's scale first."""
     found = {}
     if not path.is_file():
+        if required:
+            raise BenchError(f"{path}: ngspice wrote no sweep file")
         return found
-    for line in path.read_text().splitlines():
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("#"):
             continue
         try:
-            place = float(words[1]) - first
-        except (ValueError, IndexError):
-            raise BenchError(f"{path}: unparsed line: {line}") from None
-        if len(words) != 4 or abs(place - round(place)) > 1e-6:
-            raise BenchError(f"{path}: unparsed line: {line}")
-        if -1e-6 <= place < size:
-            found[round(place)] = words[1:]
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise BenchError(f"{path}: line {line_number}: unparsed: {line}") from None
+        if len(values) != COLUMNS or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}: line {line_number}: {len(values)} values, not {COLUMNS} finite ones: {line}")
+        place = values[0]
+        if abs(place - round(place)) > 1e-6 or not 0 <= round(place) < count:
+            raise BenchError(f"{path}: line {line_number}: place {place:g} is not one of the {count} points")
+        found[round(place)] = (values[1], values[2], values[3:])
     return found
 
 
-def read_sweep(path, part):
-    """The lines of one part's sweep."""
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise BenchError(f"{path}: ngspice wrote no sweep file") from None
-    values = [line.split() for line in lines if line.strip()]
-    size = part["last"] - part["first"] + 1
-    if len(values) != size:
-        raise BenchError(f"{path}: {len(values)} operating points, not {size}")
-    return values
-
-
-def read_sweeps(folder, levels, codes, expected):
-    """Rows (read_mv, code, tap_uv, trim_current_na) from the files that the sweeps wrote, with the points solved
-    again in place of the sweeps' own."""
-    rows = []
+def problems(point, current, trim, taps, expected):
+    """What makes a point unsolved, in words; empty at a solved point."""
     least, most = (expected * bound for bound in CURRENT_BAND)
-    for read, level in enumerate(levels):
-        stepped = solved_again(Path(folder) / f"{SWEEP_FILE}_{read}_stepped.txt", 0, len(codes))
-        for index, part in enumerate(parts(codes)):
-            path = Path(folder) / f"{SWEEP_FILE}_{read}_{index}.txt"
-            values = read_sweep(path, part)
-            size = len(values)
-            again = solved_again(Path(folder) / f"{SWEEP_FILE}_{read}_{index}_again.txt", part["first"], size)
-            for offset in range(size):
-                values[offset] = stepped.get(part["first"] + offset, again.get(offset, values[offset]))
-            for offset, words in enumerate(values):
-                count = part["first"] + offset
-                try:
-                    swept, tap, current = (float(word) for word in words)
-                except ValueError:
-                    raise BenchError(f"{path}: unparsed line: {' '.join(words)}") from None
-                if abs(swept - count) > 1e-6 or not math.isfinite(tap) or not math.isfinite(current):
-                    raise BenchError(f"{path}: line for count {count} reads {' '.join(words)}")
-                if abs(tap) > TAP_MOST or not least <= abs(current) <= most:
-                    raise BenchError(f"{path}: count {count} holds {tap:.4g} V between TRIM and TRIMREF and "
-                                     f"{abs(current) * 1e9:.4g} nA of I_L after it was solved again, a false solution")
-                rows.append((level.read_mv, codes[count], tap * 1e6, abs(current) * 1e9))
+    found = []
+    if not least <= abs(current) <= most:
+        found.append(f"{abs(current) * 1e9:.4g} nA of I_L, outside {least * 1e9:.4g} nA to {most * 1e9:.4g} nA")
+    farthest = max(abs(value) for value in (trim, *taps))
+    if farthest > TAP_MOST:
+        found.append(f"a tap {farthest:.4g} V from TRIMREF, beyond {TAP_MOST:g} V")
+    mismatch = trim - taps[point.finer]
+    if abs(mismatch) > MISMATCH_MOST:
+        found.append(f"TRIM {mismatch * 1e6:+.4f} uV from finer tap {point.finer}, which the finer tree joins to "
+                     f"it with no current (at most {MISMATCH_MOST * 1e6:g} uV)")
+    return found
+
+
+def missed(points, found, expected):
+    """{place: problems} of the points whose solution misses a check, in the order of the sweep."""
+    misses = {}
+    for place, point in enumerate(points):
+        unsolved = problems(point, *found[place], expected)
+        if unsolved:
+            misses[place] = unsolved
+    return misses
+
+
+def read_sweeps(folder, points, expected):
+    """The solved points in the order of the plan, from the files of every way of solving that ran, the later
+    ones in place of the earlier."""
+    folder = Path(folder)
+    found = read_points(folder / FILES["sweep"], len(points), required=True)
+    if len(found) != len(points):
+        raise BenchError(f"{folder / FILES['sweep']}: {len(found)} operating points, not {len(points)}")
+    for mode in MODES[1:]:
+        found.update(read_points(folder / FILES[mode], len(points)))
+    misses = missed(points, found, expected)
+    if misses:
+        place, unsolved = next(iter(misses.items()))
+        coarse, fine, finer = ladderfigures.split_code(points[place].code)
+        others = f" (and {len(misses) - 1} points more)" if len(misses) > 1 else ""
+        raise BenchError(f"point {place}, code ({coarse}, {fine}, {finer}) at read level {points[place].level + 1}: "
+                         f"{'; '.join(unsolved)}; ngspice found no solution there that passes these checks"
+                         f"{others}, see the logs in {folder}")
+    return [found[place] for place in range(len(points))]
+
+
+def tap_rows(points, solved, levels, codes):
+    """Rows (read_mv, code, tap_uv, trim_current_na) of the codes, from the points of their pairs."""
+    by_pair = {(point.pair, point.level): values for point, values in zip(points, solved)}
+    rows = []
+    for level, read in enumerate(levels):
+        for code in codes:
+            current, _, taps = by_pair[(code // FINER_CODES, level)]
+            rows.append((read.read_mv, code, taps[code % FINER_CODES] * 1e6, abs(current) * 1e9))
     return rows
 
 
-def simulate(deck, folder, levels, codes, expected):
-    """Run the deck in one ngspice process; the tap rows (read_mv, code, tap_uv, trim_current_na) and seconds."""
+def simulate(deck, count):
+    """Run one deck in one ngspice process in its folder: the seconds and the Newton iterations."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
-    log_path = folder / LOG
-    errors, settled_by_transient, overflows, stepped = [], [], [], []
+    folder = deck.parent
+    log_path = deck.with_suffix(".log")
+    errors, overflows = [], []
     finished = False
+    iterations = None
+    shown = 0
     started = time.monotonic()
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
-        try:
-            for line in process.stdout:
-                log.write(line)
-                if TRANSIENT_OP.search(line):
-                    settled_by_transient.append(line.strip())
-                elif line.startswith("ladder:"):
-                    print(line.rstrip(), flush=True)
-                    if line.rstrip().endswith("solved again by source stepping"):
-                        stepped.append(line.strip())
-                    finished = finished or line.strip() == "ladder: done"
-                elif OVERFLOW.search(line):
-                    overflows.append(line.strip())
-                elif NGSPICE_ERROR.search(line):
-                    errors.append(line.strip())
-        except BenchError:
-            process.kill()
-            process.wait()
-            raise
+        for line in process.stdout:
+            log.write(line)
+            for piece in line.split("\r"):
+                progress = PROGRESS.search(piece)
+                if progress and float(progress[1]) >= shown + PROGRESS_POINTS:
+                    shown = int(float(progress[1])) // PROGRESS_POINTS * PROGRESS_POINTS
+                    print(f"ladder: {shown} of {count} operating points", flush=True)
+                total = ITERATIONS.match(piece)
+                if total:
+                    iterations = int(total[1])
+                if piece.startswith("ladder:"):
+                    print(piece.rstrip(), flush=True)
+                    finished = finished or piece.strip() == "ladder: done"
+                elif OVERFLOW.search(piece):
+                    overflows.append(piece.strip())
+                elif NGSPICE_ERROR.search(piece):
+                    errors.append(piece.strip())
         returncode = process.wait()
     seconds = time.monotonic() - started
     if errors:
         raise BenchError(f"ngspice reported: {errors[0]} (its output is in {log_path})")
     if returncode != 0:
         raise BenchError(f"ngspice exited with {returncode}; its output is in {log_path}")
-    # each point solved again by source stepping goes through one transient, and an operating point settles it
-    if len(settled_by_transient) > len(stepped):
-        count = len(settled_by_transient) - len(stepped)
-        raise BenchError(f"ngspice found no DC solution at {count} operating point{'s' * (count > 1)} and took "
-                         f"{'them' if count > 1 else 'it'} from its transient fallback, which need not have settled; "
-                         f"see {log_path}")
     if not finished:
-        raise BenchError(f"ngspice stopped before the last sweep; its output is in {log_path}")
+        raise BenchError(f"ngspice stopped before the end of the deck; its output is in {log_path}")
+    if iterations is None:
+        raise BenchError(f"ngspice printed no count of Newton iterations; its output is in {log_path}")
     if overflows:
         print(f"ladder: {len(overflows)} diverging iterations overflowed a resistor's expression and ngspice "
               f"stepped gmin past them", flush=True)
-    return read_sweeps(folder, levels, codes, expected), seconds
+    return seconds, iterations
+
+
+def solve(run, levels, reference, specification, header, points, expected):
+    """Every point of the plan, solved and checked: the solutions, the seconds and the Newton iterations.
+
+    The sweep solves every point from scratch. The points that miss a check are solved again from scratch and
+    then from their own solution, and those that still miss in small steps from the point before; a point that
+    misses after that fails the run.
+    """
+    seconds, iterations = 0.0, 0
+    again = []
+    for mode in MODES:
+        if mode != MODES[0] and not again:
+            break
+        deck = render_deck(run, levels, reference, specification, header, run.folder / DECKS[mode], points, mode,
+                           again)
+        taken, counted = simulate(deck, len(points))
+        seconds += taken
+        iterations += counted
+        found = read_points(run.folder / FILES[MODES[0]], len(points), required=True)
+        for later in MODES[1:MODES.index(mode) + 1]:
+            found.update(read_points(run.folder / FILES[later], len(points)))
+        if len(found) != len(points):
+            break
+        again = sorted(missed(points, found, expected))
+        if again:
+            print(f"ladder: {len(again)} points miss a check after the {mode} run", flush=True)
+    return read_sweeps(run.folder, points, expected), seconds, iterations
 
 
 def parser():
     result = argparse.ArgumentParser(prog="artrim ladder-bench",
-                                     description="Simulate trimladder at every code and both read levels, write the "
-                                                 "tap table and print the ladder's figures. Inside sign-off it takes "
+                                     description="Simulate trimladder at every coarse and fine code and both read "
+                                                 "levels, write the tap table and print the ladder's figures. Inside "
+                                                 "sign-off it takes "
                                                  "its corner, supply, folder, header and netlist from the "
                                                  "environment; any of the options below runs it outside sign-off.")
     result.add_argument("--corner", help="corner of the specification (default tt)")
@@ -435,8 +500,9 @@ def parser():
     result.add_argument("--sizes", default="design/sizes.toml", help="sizes with MREF (default design/sizes.toml)")
     result.add_argument("--spec", default="spec.toml", help="specification (default spec.toml)")
     result.add_argument("--every-code", action="store_true",
-                        help=f"run all {ladderfigures.CODES} codes rather than the {len(ladderfigures.signoff_codes())} "
-                             f"that the figures need")
+                        help=f"write the taps of all {ladderfigures.CODES} codes rather than the "
+                             f"{len(ladderfigures.signoff_codes())} that the figures need, from the same operating "
+                             f"points")
     return result
 
 
@@ -461,19 +527,25 @@ def main(argv=None):
             # sign-off gives ngspice its own start-up file, so the bench writes one only outside it
             (run.folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
             header = corner_header(run.corner, run.vdd, run.folder / HEADER)
-        codes = ordered(range(ladderfigures.CODES) if args.every_code else ladderfigures.signoff_codes())
+        codes = range(ladderfigures.CODES) if args.every_code else ladderfigures.signoff_codes()
+        points = plan(codes, len(levels))
         expected = trim_current(args.sizes)
-        deck = render_deck(run, levels, reference, specification, header, run.folder / DECK, codes, expected)
-        print(f"ladder: {run.corner.name} at {run.vdd:g} V on {run.netlist}, deck {deck}", flush=True)
+        missing = [net for net in finer_taps() if net.lower() not in subcircuit_nets(run.netlist, CELL)]
+        if missing:
+            raise BenchError(f"{run.netlist}: {CELL} has no net {', '.join(missing)}, the finer taps that the bench "
+                             f"reads")
+        print(f"ladder: {run.corner.name} at {run.vdd:g} V on {run.netlist}, decks in {run.folder}", flush=True)
 
         # simulation and table
-        for stale in run.folder.glob("taps_*.txt"):
-            stale.unlink()
-        rows, seconds = simulate(deck, run.folder, levels, codes, expected)
-        table_path = ladderfigures.write_taps(run.folder / TABLE, sorted(rows), f"{GENERATOR} from {deck}")
+        for stale in FILES.values():
+            (run.folder / stale).unlink(missing_ok=True)
+        solved, seconds, iterations = solve(run, levels, reference, specification, header, points, expected)
+        rows = tap_rows(points, solved, levels, codes)
+        table_path = ladderfigures.write_taps(run.folder / TABLE, sorted(rows),
+                                              f"{GENERATOR} from {run.folder / DECKS['sweep']}")
         table = ladderfigures.read_taps(table_path, [level.read_mv for level in levels])
-        print(f"ladder: {len(rows)} operating points in {seconds:.1f} s, {len(rows) / seconds:.1f} per second; "
-              f"wrote {table_path}", flush=True)
+        print(f"ladder: {len(points)} operating points for {len(rows)} taps in {seconds:.1f} s, "
+              f"{iterations} Newton iterations; wrote {table_path}", flush=True)
 
         # figures
         body_effect = {level.read_mv: level.gmb_gm for level in levels}
@@ -482,6 +554,7 @@ def main(argv=None):
             print(f"ladder: {figure.name}: {figure.where}", flush=True)
         for figure in found:
             print(f"{figure.name} = {figure.value:.6g}", flush=True)
+        print(f"iterations_per_point = {iterations / len(points):.4g}", flush=True)
         return 0
     except (BenchError, ladderfigures.LadderError, spec.SpecError, schematic.NetlistError) as error:
         print(f"ladder: {error}", file=sys.stderr, flush=True)

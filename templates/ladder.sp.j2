@@ -1,4 +1,13 @@
-* ladder: tap voltages of trimladder at every code and read level; written by artrim ladder-bench from templates/ladder.sp.j2
+* ladder: tap voltages of trimladder at every coarse and fine code and both read levels; written by artrim ladder-bench from templates/ladder.sp.j2
+{%- macro written(indent, name) %}
+{{ indent }}let placed = v(count)
+{{ indent }}let current = i(vs)
+{{ indent }}let trim = v(trim) - v(trimref)
+{%- for tap in taps %}
+{{ indent }}let tap{{ loop.index0 }} = v({{ tap }}) - v(trimref)
+{%- endfor %}
+{{ indent }}wrdata {{ name }} placed current trim{% for tap in taps %} tap{{ loop.index0 }}{% endfor %}
+{%- endmacro %}
 .include "{{ header }}"
 .include "{{ netlist }}"
 
@@ -7,11 +16,14 @@ VDD vdd 0 {{ vdd }}
 XMREF ibias ibias vdd vdd sky130_fd_pr__{{ reference.model }} L={{ reference.length }} W={{ reference.width }} nf=1 mult={{ reference.fingers }} m={{ reference.fingers }}
 IBIAS ibias 0 {{ ibias }}
 
-* source node of the input pair, held at each read level's S voltage; the current through VS is I_L
-VS s 0 {{ levels[0].tail }}
+* source node of the input pair at each point's read level: VS holds the first level and BLEVEL adds the step
+* to the other in series, so that the current through VS is I_L at both
+VS base 0 {{ tail }}
+BLEVEL s base V = {pwl(v(count){% for line in level_lines %}
++ {{ line }}{% endfor %})}
 
-* code bits as functions of the swept count: the count's whole part is the place of the code in the list that
-* the bench runs, ordered so that few code inputs change from one code to the next
+* code bits as functions of the swept count: the count's whole part is the place of the operating point, and
+* the points run through the pairs of coarse and fine codes in an order in which few code inputs change
 VCOUNT count 0 0
 {%- for bit in bits %}
 BCODE{{ bit.index }} code{{ bit.index }} 0 V = {{ '{' }}{{ vdd }} * pwl(v(count){% for line in bit.lines %}
@@ -20,12 +32,19 @@ BCODE{{ bit.index }} code{{ bit.index }} 0 V = {{ '{' }}{{ vdd }} * pwl(v(count)
 
 * device under test
 XDUT vdd 0 s ibias {% for bit in bits | reverse %}code{{ bit.index }} {% endfor %}trim trimref trimladder
+{%- if mode != "sweep" %}
 
-* The default gmin of 1 pS across each junction passes about 1 pA, a tenth of the finer string's current.
+* In the kit's compatibility mode ngspice solves every point of a DC sweep from scratch. With an event-driven
+* instance in the deck it takes XSPICE's path instead, which starts each point from the one before. The bridge
+* only watches the supply.
+AHOLD [vdd] [held] hold
+.model hold adc_bridge(in_low={{ bridge_low }} in_high={{ bridge_high }})
+{%- endif %}
+
+* The default gmin of 1 pS across each junction passes about 1 pA, a fiftieth of the finer string's current.
 .option gmin={{ gmin }}
-* Nodes near 1 V converge to 1 nV and currents to 1 fA, a ten-thousandth of the finer string's current. The
-* default reltol moves a tap by up to 0.1 mV; a tenth of this one moved no tap of the first 20 codes at ss by
-* more than 0.001 uV and took two and a half times the Newton iterations.
+* Nodes near 1 V converge to 10 uV by the relative tolerance and currents to 1 fA. A tighter relative tolerance
+* stalls Newton at the fast corners; the bench finds the points that stop short by their TRIM.
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15
 
 .control
@@ -33,84 +52,47 @@ set num_threads=1
 set wr_singlescale
 set appendwrite
 option numdgt=12
-{%- for level in levels %}
-{%- set read = loop.index0 %}
+save v(count) v(trim) v(trimref) i(vs){% for tap in taps %} v({{ tap }}){% endfor %}
+{%- if mode == "sweep" %}
 
-* read level {{ level.read_mv }} mV: every code of the list in parts so that progress shows; within a part each
-* operating point starts from the one before
-echo "ladder: {{ level.read_mv }} mV read, S at {{ level.tail }} V"
-alter vs dc = {{ level.tail }}
-set stepped_{{ read }} = ( )
-{%- for part in parts %}
-{%- set index = loop.index0 %}
-dc vcount {{ part.first }} {{ part.last }} 1
-let tap = v(trim) - v(trimref)
-let current = i(vs)
-let counts = v(count)
-wrdata {{ file }}_{{ read }}_{{ index }}.txt tap current
-set part = $curplot
+* In the kit's compatibility mode ngspice solves each point of the sweep from scratch.
+echo "ladder: {{ points }} operating points, S at {{ levels | join(' V and ') }} V"
+dc vcount 0 {{ points - 1 }} 1
+{{- written("", file) }}
+{%- else %}
+{%- if mode == "settle" %}
 
-* An operating point reached from the one before can land on a false solution of the kit's resistor model, tens
-* of volts across a string. Such a point is solved again by a sweep in small steps from the last good point,
-* which turns the changing code inputs over gradually, and if that fails too, by source stepping at the end.
-let place = 0
-let good = counts[0]
-while place < length(counts)
-  if abs(current[place]) lt {{ current_least }} or abs(current[place]) gt {{ current_most }} or abs(tap[place]) gt {{ tap_most }}
-    let again = counts[place]
-    set again = "$&again"
-    let start = good
-    if start ge again
-      let start = again - 1
-    end
-    if start lt 0
-      echo "ladder: {{ level.read_mv }} mV read, count $again left for source stepping"
-      set stepped_{{ read }} = ( $stepped_{{ read }} $again )
-    else
-      echo "ladder: {{ level.read_mv }} mV read, count $again solved again from count $&start"
-      dc vcount $&start $again {{ retry_step }}
-      let tap = v(trim) - v(trimref)
-      let current = i(vs)
-      let last = length(current) - 1
-      if abs(current[last]) lt {{ current_least }} or abs(current[last]) gt {{ current_most }} or abs(tap[last]) gt {{ tap_most }}
-        echo "ladder: {{ level.read_mv }} mV read, count $again left for source stepping"
-        set stepped_{{ read }} = ( $stepped_{{ read }} $again )
-      else
-        let tap = tap[last]
-        let current = current[last]
-        let counts = v(count)[last]
-        wrdata {{ file }}_{{ read }}_{{ index }}_again.txt counts tap current
-      end
-      setplot $part
-    end
+* Each point again from scratch and then from its own solution several times over, which takes it the last
+* microvolts that the first solution can stop short by.
+{%- else %}
+
+* Each point again in small steps from the point before, which turns the code inputs over gradually, and then
+* from its own solution several times over.
+{%- endif %}
+foreach place {{ again | join(' ') }}
+  echo "ladder: point $place solved again {{ 'from scratch' if mode == 'settle' else 'in small steps from the point before' }}"
+{%- if mode == "settle" %}
+  let start = $place
+{%- else %}
+  let start = $place - 1
+  if start lt 0
+    let start = 0
   end
-  let good = counts[place]
-  let place = place + 1
-end
-destroy all
-echo "ladder: {{ level.read_mv }} mV read, {{ part.codes }} of {{ codes }} codes"
+{%- endif %}
+  let stop = $place + {{ settle }}
+  dc vcount $&start $&stop {{ small_step }}
+  let last = length(v(count)) - 1
+  let placed = $place
+  let current = i(vs)[last]
+  let trim = v(trim)[last] - v(trimref)[last]
+{%- for tap in taps %}
+  let tap{{ loop.index0 }} = v({{ tap }})[last] - v(trimref)[last]
 {%- endfor %}
-{%- endfor %}
-
-* Source stepping in a transient from 0 V finds the true solution of the points left, and an operating point
-* from there settles it to the tolerances of the rest. The transient stays set up, so it comes after every sweep.
-optran 0 0 1 {{ stepping_step }} {{ stepping_stop }} 0
-{%- for level in levels %}
-{%- set read = loop.index0 %}
-alter vs dc = {{ level.tail }}
-foreach count $stepped_{{ read }}
-  echo "ladder: {{ level.read_mv }} mV read, count $count solved again by source stepping"
-  alter vcount dc = $count
-  op
-  option gmin={{ gmin }}
-  op
-  let tap = v(trim) - v(trimref)
-  let current = i(vs)
-  let counts = v(count)
-  wrdata {{ file }}_{{ read }}_stepped.txt counts tap current
+  wrdata {{ file }} placed current trim{% for tap in taps %} tap{{ loop.index0 }}{% endfor %}
   destroy all
 end
-{%- endfor %}
+{%- endif %}
+rusage totiter
 echo "ladder: done"
 .endc
 .end

@@ -111,12 +111,13 @@ def typical_rows(netlist, tmp_path_factory):
     levels = ladderbench.read_levels(ROOT / "design" / "predictions.toml", "tt", 1.8, specification.read_levels)
     reference = ladderbench.reference_device(ROOT / "design" / "sizes.toml")
     header = ladderbench.corner_header(corner, 1.8, folder / "header.spice")
-    codes = ladderbench.ordered([join_code(*code) for code in HAND_CODES.values()])
-    deck = ladderbench.render_deck(run, levels, reference, specification, header, folder / "ladder.sp", codes,
-                                   42e-9)
-    print(f"running the ladder deck at tt and 1.8 V for codes {codes}", flush=True)
-    rows, seconds = ladderbench.simulate(deck, folder, levels, codes, 42e-9)
-    print(f"{len(rows)} operating points in {seconds:.1f} s", flush=True)
+    codes = [join_code(*code) for code in HAND_CODES.values()]
+    points = ladderbench.plan(codes, len(levels))
+    (folder / ".spiceinit").write_text("\n".join(ladderbench.SPICE_INIT) + "\n")
+    print(f"running the ladder decks at tt and 1.8 V for codes {codes}", flush=True)
+    solved, seconds, iterations = ladderbench.solve(run, levels, reference, specification, header, points, 42e-9)
+    print(f"{len(points)} operating points in {seconds:.1f} s, {iterations} Newton iterations", flush=True)
+    rows = ladderbench.tap_rows(points, solved, levels, codes)
     return {(read, code): (tap, current) for read, code, tap, current in rows}
 
 
@@ -151,29 +152,70 @@ def test_passive_corner_swaps_the_resistor_files(tmp_path):
     assert ".temp 27\n" in text and ".param vdd=1.62\n" in text
 
 
-def test_nominal_corner_loads_the_process_section(tmp_path):
+def test_nominal_corner_takes_the_nominal_passives(tmp_path):
     corner = load_spec(ROOT / "spec.toml").corner("sf")
     text = ladderbench.corner_header(corner, 1.98, tmp_path / "header.spice").read_text()
-    assert text.splitlines()[1].endswith("sky130.lib.spice\" sf")
+    assert "parameters_fet_sf.spice" in text and "parameters_res_nom.spice" in text
+    assert "res_typical__cap_typical.spice" in text and ".lib" not in text
+    assert ".param vdd=1.98\n" in text
 
 
 def test_deck_holds_the_sources_and_the_port_order(tmp_path):
     specification = load_spec(ROOT / "spec.toml")
     run = ladderbench.Run(specification.corner("tt"), 1.8, tmp_path, tmp_path / "trimladder.spice", None)
     reference = ladderbench.reference_device(ROOT / "tests" / "cases" / "sizes" / "bufcore.toml")
+    points = ladderbench.plan(signoff_codes())
     deck = ladderbench.render_deck(run, LEVELS, reference, specification, tmp_path / "header.spice",
-                                   tmp_path / "ladder.sp", ladderbench.ordered(signoff_codes()), 40e-9)
+                                   tmp_path / "ladder.sp", points)
     text = deck.read_text()
-    print(text, flush=True)
+    print(text[:3000], flush=True)
     assert text.startswith("* ladder: ") and "written by artrim ladder-bench from templates/ladder.sp.j2" in text
     assert f'.include "{tmp_path / "header.spice"}"\n.include "{tmp_path / "trimladder.spice"}"\n' in text
     assert "VDD vdd 0 1.8\n" in text and "IBIAS ibias 0 1e-06\n" in text
     assert "XMREF ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 mult=2 m=2\n" in text
     assert ("XDUT vdd 0 s ibias code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 "
             "trim trimref trimladder\n") in text
+    assert "VS base 0 1.0136\nBLEVEL s base V = {pwl(v(count)\n+ , 0, 0, 0.75, 0, 1, 0.2492," in text
+    assert "AHOLD" not in text
     assert ".option gmin=1e-15\n" in text and "set num_threads=1\n" in text
-    assert "VS s 0 1.0136\n" in text and "alter vs dc = 1.2628\n" in text
-    assert text.count("\ndc vcount ") == 2 * 3 and text.count("\n      dc vcount ") == 2 * 3
+    assert "v(xdut.flow) v(xdut.t1)" in text and "v(xdut.t14) v(xdut.fhigh)" in text
+    assert text.count("\ndc vcount 0 511 1\n") == 1 and "wrdata taps_sweep.txt placed current trim tap0" in text
+
+
+def test_decks_that_solve_again_start_from_their_own_solutions(tmp_path):
+    specification = load_spec(ROOT / "spec.toml")
+    run = ladderbench.Run(specification.corner("tt"), 1.8, tmp_path, tmp_path / "trimladder.spice", None)
+    reference = ladderbench.reference_device(ROOT / "tests" / "cases" / "sizes" / "bufcore.toml")
+    points = ladderbench.plan(signoff_codes())
+    for mode, start in (("settle", "let start = $place\n"), ("steps", "let start = $place - 1\n")):
+        text = ladderbench.render_deck(run, LEVELS, reference, specification, tmp_path / "header.spice",
+                                       tmp_path / f"{mode}.sp", points, mode, [49, 50]).read_text()
+        assert "foreach place 49 50\n" in text and start in text and "AHOLD [vdd] [held] hold\n" in text
+        assert f"wrdata taps_{mode}.txt placed current trim tap0" in text and "dc vcount 0 511 1" not in text
+
+
+def test_plan_runs_every_pair_at_both_levels_in_gray_order():
+    points = ladderbench.plan(signoff_codes())
+    assert len(points) == 2 * 256
+    assert sorted((point.pair, point.level) for point in points) == [(pair, level) for pair in range(256)
+                                                                    for level in range(2)]
+
+    # one code input changes between pairs, the level between the two points of a pair
+    for first, second in zip(points, points[1:]):
+        changed = bin(first.code ^ second.code).count("1")
+        assert (changed, first.level != second.level) in ((0, True), (1, False), (2, False))
+    applied = [point.finer for point in points]
+    assert sorted(applied.count(finer) for finer in range(16)) == [32] * 16
+
+
+def test_tap_rows_read_each_code_on_its_pair():
+    points = [ladderbench.Point(join_code(3, 10, 0), 0), ladderbench.Point(join_code(3, 10, 0), 1)]
+    solved = [(41e-9, 0.0, [tap * 1e-6 for tap in range(16)]), (-40e-9, 0.0, [2e-6 * tap for tap in range(16)])]
+    rows = ladderbench.tap_rows(points, solved, LEVELS, [join_code(3, 10, 6), join_code(3, 10, 15)])
+    assert rows == [(50, join_code(3, 10, 6), pytest.approx(6.0), pytest.approx(41.0)),
+                    (50, join_code(3, 10, 15), pytest.approx(15.0), pytest.approx(41.0)),
+                    (300, join_code(3, 10, 6), pytest.approx(12.0), pytest.approx(40.0)),
+                    (300, join_code(3, 10, 15), pytest.approx(30.0), pytest.approx(40.0))]
 
 
 def test_missing_point_fails_with_its_place():
@@ -194,16 +236,178 @@ def fake_ngspice(folder, monkeypatch, body):
 
 
 @pytest.mark.parametrize("body, message", [
-    ("echo 'ladder: done'\nexit 3\n", "ngspice exited with 3"),
-    ("echo 'Error: no such vector v(trim)'\necho 'ladder: done'\n", "no such vector v(trim)"),
-    ("echo 'Note: Transient op started'\necho 'ladder: done'\n",
-     "ngspice found no DC solution at 1 operating point and took it from its transient fallback, which need not "
-     "have settled"),
-    ("echo 'ladder: 256 of 4096 codes'\n", "stopped before the last sweep"),
-], ids=["exit_code", "error_line", "transient_fallback", "stopped_early"])
+    ("echo 'ladder: done'\necho 'Total iterations = 40'\nexit 3\n", "ngspice exited with 3"),
+    ("echo 'Error: no such vector v(trim)'\necho 'Total iterations = 40'\necho 'ladder: done'\n",
+     "no such vector v(trim)"),
+    ("echo 'ladder: 512 operating points'\n", "stopped before the end of the deck"),
+    ("echo 'ladder: done'\n", "printed no count of Newton iterations"),
+], ids=["exit_code", "error_line", "stopped_early", "no_iterations"])
 def test_failed_simulation_fails(tmp_path, monkeypatch, body, message):
     deck = fake_ngspice(tmp_path, monkeypatch, body)
     with pytest.raises(ladderbench.BenchError) as error:
-        ladderbench.simulate(deck, tmp_path, LEVELS, [0, 1], 40e-9)
+        ladderbench.simulate(deck, 2)
     print(error.value, flush=True)
     assert message in str(error.value)
+
+
+# Recorded sweeps of the sign-off codes' plan at tt and 1.62 V
+
+RECORDED = CASES / "sweeps"
+PLAN = ladderbench.plan(signoff_codes())
+TRIM_CURRENT = 51.388e-9
+
+
+def recorded_sweep(folder, name, again=None, change=None):
+    """A run folder holding a recorded sweep file, changed by a function of its rows, and a recorded file of
+    points solved again if given."""
+    lines = (RECORDED / name).read_text().splitlines()
+    rows = [[float(word) for word in line.split()] for line in lines if not line.startswith("#")]
+    if change:
+        change(rows)
+    (folder / ladderbench.FILES["sweep"]).write_text(
+        "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+    if again:
+        (folder / ladderbench.FILES["settle"]).write_text((RECORDED / again).read_text())
+    return folder, len(rows)
+
+
+def test_recorded_point_that_stopped_short_fails_with_its_place(tmp_path):
+    folder, count = recorded_sweep(tmp_path, "stopped_short.txt")
+    with pytest.raises(ladderbench.BenchError) as error:
+        ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
+    print(error.value, flush=True)
+    assert str(error.value).startswith("point 1, code (0, 0, 0) at read level 2: TRIM +0.8810 uV from finer tap 0")
+    assert "(and 13 points more)" in str(error.value)
+
+
+def test_recorded_point_far_short_fails_alone(tmp_path):
+    def keep_only_point_120(rows):
+        for place, row in enumerate(rows):
+            if place != 120 and abs(row[3] - row[4 + PLAN[place].finer]) > 1e-9:
+                row[3] = row[4 + PLAN[place].finer]
+    folder, count = recorded_sweep(tmp_path, "stopped_short.txt", change=keep_only_point_120)
+    with pytest.raises(ladderbench.BenchError) as error:
+        ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
+    print(error.value, flush=True)
+    assert str(error.value).startswith("point 120, code (2, 2, 2) at read level 1: TRIM +4.7471 uV from finer tap 2")
+    assert "points more" not in str(error.value)
+
+
+def test_recorded_false_solutions_fail_with_the_first_place(tmp_path):
+    folder, count = recorded_sweep(tmp_path, "false_solutions.txt")
+    with pytest.raises(ladderbench.BenchError) as error:
+        ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
+    print(error.value, flush=True)
+    assert str(error.value).startswith("point 49, code (1, 4, 1) at read level 2: 2645 nA of I_L, outside")
+    assert "(and 2 points more)" in str(error.value)
+
+
+def test_points_solved_again_take_the_place_of_the_first(tmp_path):
+    folder, count = recorded_sweep(tmp_path, "false_solutions.txt", again="solved_again.txt")
+    solved = ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
+    mismatches = [(trim - taps[point.finer]) * 1e6 for point, (_, trim, taps) in zip(PLAN, solved)]
+    print(f"TRIM against the applied finer tap: at most {max(map(abs, mismatches)):.5f} uV", flush=True)
+    assert len(solved) == count and max(abs(value) for value in mismatches) < 0.001
+
+
+def trim_at(place, shift):
+    """Put TRIM of a point of the recorded sweep a given voltage from its applied finer tap."""
+    def change(rows):
+        rows[place][3] = rows[place][4 + PLAN[place].finer] + shift
+    return change
+
+
+def column_at(place, column, value):
+    def change(rows):
+        rows[place][column] = value
+    return change
+
+
+@pytest.mark.parametrize("change, fails", [
+    (trim_at(0, 1.01e-9), True), (trim_at(0, 0.99e-9), False), (trim_at(0, -1.01e-9), True),
+    (column_at(0, 2, 0.5 * TRIM_CURRENT * 0.999), True), (column_at(0, 2, 0.5 * TRIM_CURRENT * 1.001), False),
+    (column_at(0, 2, -2 * TRIM_CURRENT * 1.001), True), (column_at(0, 2, 2 * TRIM_CURRENT * 0.999), False),
+    (column_at(0, 19, 0.5001), True), (column_at(0, 19, -0.4999), False),
+], ids=["trim_above_its_tap", "trim_just_inside", "trim_below_its_tap", "current_under_the_band",
+        "current_just_inside_the_band", "current_over_the_band", "current_just_under_the_top", "tap_too_far",
+        "tap_just_inside"])
+def test_limits_of_a_solved_point(tmp_path, change, fails):
+    folder, count = recorded_sweep(tmp_path, "false_solutions.txt", again="solved_again.txt", change=change)
+    if fails:
+        with pytest.raises(ladderbench.BenchError) as error:
+            ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
+        print(error.value, flush=True)
+        assert str(error.value).startswith("point 0, code (0, 0, 0) at read level 1")
+    else:
+        assert len(ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)) == count
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)], ids=["worse_first", "worse_last"])
+def test_first_point_of_two_that_miss_is_named(tmp_path, order):
+    def change(rows):
+        trim_at(order[0], 5e-9)(rows)
+        trim_at(order[1], 2e-9)(rows)
+    folder, count = recorded_sweep(tmp_path, "false_solutions.txt", again="solved_again.txt", change=change)
+    with pytest.raises(ladderbench.BenchError) as error:
+        ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
+    assert str(error.value).startswith("point 3, ") and "(and 1 points more)" in str(error.value)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "ngspice wrote no sweep file"),
+    ("\n".join(f"{place} {place} 5e-08" + " 0.1" * 17 for place in range(11)), "11 operating points, not 12"),
+    ("", "0 operating points, not 12"),
+    ("0 step" + " 0.1" * 18, "line 1: unparsed"),
+    ("0 0 5e-08 0.1", "line 1: 3 values, not 19 finite ones"),
+    ("0 12 5e-08" + " 0.1" * 17, "line 1: place 12 is not one of the 12 points"),
+    ("0 0 nan" + " 0.1" * 17, "not 19 finite ones"),
+], ids=["missing", "one_point_missing", "empty", "garbled", "short", "place_out_of_range", "not_a_number"])
+def test_missing_or_garbled_sweep_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / ladderbench.FILES["sweep"]).write_text(text + "\n")
+    with pytest.raises(ladderbench.BenchError) as error:
+        ladderbench.read_sweeps(tmp_path, PLAN[:12], TRIM_CURRENT)
+    print(error.value, flush=True)
+    assert message in str(error.value)
+
+
+def test_netlist_without_a_finer_tap_is_refused(tmp_path):
+    netlist = tmp_path / "trimladder.spice"
+    netlist.write_text(".subckt trimladder VDD VSS S TRIM TRIMREF\nXR1 FLOW T1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=4\n"
+                       "XR2 T1 T2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=4\n.ends\n")
+    nets = ladderbench.subcircuit_nets(netlist, "trimladder")
+    assert {"flow", "t1", "t2", "trim", "vss"} <= nets
+    assert [net for net in ladderbench.finer_taps() if net.lower() not in nets][:2] == ["T3", "T4"]
+
+
+def settling_iterations(netlist, folder, event_driven):
+    """Newton iterations of one point solved again from scratch and then from its own solution, with or without
+    the event-driven instance."""
+    specification = load_spec(ROOT / "spec.toml")
+    corner = specification.corner("tt")
+    run = ladderbench.Run(corner, 1.8, folder, netlist, None)
+    levels = ladderbench.read_levels(ROOT / "design" / "predictions.toml", "tt", 1.8, specification.read_levels)
+    reference = ladderbench.reference_device(ROOT / "design" / "sizes.toml")
+    header = ladderbench.corner_header(corner, 1.8, folder / "header.spice")
+    points = [ladderbench.Point(join_code(8, 7, 3), 0)] * 2
+    deck = ladderbench.render_deck(run, levels, reference, specification, header, folder / "ladder.sp", points,
+                                   "settle", [0])
+
+    # sixteen solutions after the first, so that the difference shows over the first's cost
+    text = deck.read_text().replace("  let stop = $place + 0.25\n", "  let stop = $place + 1\n")
+    if not event_driven:
+        text = text.replace("AHOLD [vdd] [held] hold\n", "")
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(ladderbench.SPICE_INIT) + "\n")
+    seconds, iterations = ladderbench.simulate(deck, len(points))
+    print(f"{'with' if event_driven else 'without'} the event-driven instance: {iterations} iterations in "
+          f"{seconds:.1f} s", flush=True)
+    return iterations
+
+
+def test_solutions_after_the_first_start_from_the_one_before(netlist, tmp_path):
+    for name in ("event_driven", "plain"):
+        (tmp_path / name).mkdir()
+    event_driven = settling_iterations(netlist, tmp_path / "event_driven", True)
+    plain = settling_iterations(netlist, tmp_path / "plain", False)
+    assert event_driven < 0.5 * plain
