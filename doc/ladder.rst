@@ -297,30 +297,61 @@ one model load. The deck holds S at the input pair's predicted source voltage
 of each read level, from the all-HRS points of ``design/predictions.toml``,
 and feeds the gate of the trim-current source from a copy of bufcore's
 reference diode with the 1 uA bias current. It sets a gmin of 1e-15 S,
-because the default 1 pS across each junction would pass about a tenth of the
-finer string's current, and a reltol of 1e-5, because the default moves a tap
-by up to 0.1 mV.
+because the default 1 pS across each junction would pass about a fiftieth of
+the finer string's current, and a reltol of 1e-5, because the default moves a
+tap by up to 0.1 mV. Sign-off gives the bench its own model header. Outside
+sign-off the bench loads the corner's continuous models, as the other runs of
+the tool do.
 
-Each change of a code input costs ngspice tens of Newton iterations on this
-netlist. With a tenth of the present reltol, all 4096 codes at both read
-levels took 25 minutes in one run at tt and 1.62 V. Sign-off therefore runs the 736 codes that hold
-every figure: every coarse and fine code with the finer code at both ends,
-and every finer code at the coarse and fine codes 0, 7, 8 and 15. They give
-every cover, every boundary jump, every coarse and fine step with the stages
-below at their ends, and the finer steps at 16 places. ``--every-code`` runs
-all 4096 codes. The codes run as DC sweeps in the order of the Gray sequence,
-so that one operating point starts from the one before. A point that lands on
-a false solution of the resistor model, with an I_L outside half to twice the
-predicted one or more than 0.5 V between TRIM and TRIMREF, is solved again by
-a sweep in steps of 1/16 of a code from the point before it. A point that is
-still false is solved at the end of the run by source stepping in a 10 us
-transient from 0 V, followed by an operating point that settles it to the
-tolerances of the rest. A point that is false even then fails the run, and so
-does any other operating point that ngspice takes from its transient
-fallback.
+Which codes run
+~~~~~~~~~~~~~~~
+
+TRIM is open in the bench and draws only the leakage of the finer tree, so
+the finer code changes nothing in the strings. One operating point of a
+coarse and fine pair therefore gives the tap of every finer code at once: the
+bench reads the 16 taps of the finer string against TRIMREF. It runs each of
+the 256 pairs once at each read level, 512 operating points, and writes the
+taps of the 736 codes that hold every figure: every coarse and fine code with
+the finer code at both ends, and every finer code at the coarse and fine
+codes 0, 7, 8 and 15. ``--every-code`` writes all 4096 codes from the same
+operating points.
+
+The pairs run in the order of the Gray sequence, each at both read levels in
+turn. The applied finer code steps through all 16 values along the run, 16
+pairs each, and at every point the bench holds TRIM to the tap that the code
+applies. A solved point holds them within about 0.3 nV, the leakage through
+two switches, and the bench allows 1 nV, about 0.05 % of the finer string's
+current. This checks the finer tree at every finer code and shows a point
+that ngspice has not solved.
+
+Solving the points
+~~~~~~~~~~~~~~~~~~
+
+The points run as one DC sweep of a count that drives the code bits and the
+read level. In the kit's compatibility mode ngspice solves every point of a
+DC sweep from scratch, at 25 to 40 Newton iterations on this netlist. A point
+that lands on a false solution of the kit's resistor model, with an I_L
+outside half to twice the predicted one or more than 0.5 V between a tap and
+TRIMREF, or that stops short of the solution, with TRIM off its tap, is solved
+again in a second ngspice run: from scratch and then four times from its own
+solution. A point that still misses is solved in a third run in steps of
+1/16 of the count from the point before, and a point that misses after that
+fails the bench with its place and code. The second and third runs hold an
+event-driven XSPICE instance that watches VDD, which makes ngspice start each
+point of their sweeps from the one before.
+
+The whole sweep does not run on that path. Started from the one before, a
+point at 1.98 V can settle with a pass gate of a fine tree microvolts away
+from its state at the solution, and no check at the point shows it: at tt and
+1.98 V such a sweep gave a least cover of 98.2 % where the sweep from scratch
+gives 101.36 %.
+
+The bench prints its progress every 64 points, the points it solves again,
+and, after the figures, ``iterations_per_point``, the Newton iterations of
+all its ngspice runs over the 512 points.
 
 The bench writes the tap table ``ladder_taps.csv`` into its run folder, one
-row per code and read level with V(TRIM) - V(TRIMREF) and I_L, for the
+row per code and read level with the tap against TRIMREF and I_L, for the
 calibration search to read, and prints these figures.
 
 .. list-table::

@@ -101,19 +101,24 @@ def printed_figures(text):
 HAND_CODES = {"above_trimref": (11, 5, 9), "below_trimref": (3, 10, 6)}
 
 
-@pytest.fixture(scope="module")
-def typical_rows(netlist, tmp_path_factory):
-    """Taps of the hand-calculation codes at tt and 1.8 V, from the bench's own deck and run."""
-    folder = tmp_path_factory.mktemp("ladder_tt")
+def typical_setting(netlist, folder):
+    """Run, read levels, reference device, specification and model header of a bench at tt and 1.8 V."""
     specification = load_spec(ROOT / "spec.toml")
     corner = specification.corner("tt")
     run = ladderbench.Run(corner, 1.8, folder, netlist, None)
     levels = ladderbench.read_levels(ROOT / "design" / "predictions.toml", "tt", 1.8, specification.read_levels)
     reference = ladderbench.reference_device(ROOT / "design" / "sizes.toml")
     header = ladderbench.corner_header(corner, 1.8, folder / "header.spice")
+    (folder / ".spiceinit").write_text("\n".join(ladderbench.SPICE_INIT) + "\n")
+    return run, levels, reference, specification, header
+
+
+@pytest.fixture(scope="module")
+def typical_rows(netlist, tmp_path_factory):
+    """Taps of the hand-calculation codes at tt and 1.8 V, from the bench's own deck and run."""
+    run, levels, reference, specification, header = typical_setting(netlist, tmp_path_factory.mktemp("ladder_tt"))
     codes = [join_code(*code) for code in HAND_CODES.values()]
     points = ladderbench.plan(codes, len(levels))
-    (folder / ".spiceinit").write_text("\n".join(ladderbench.SPICE_INIT) + "\n")
     print(f"running the ladder decks at tt and 1.8 V for codes {codes}", flush=True)
     solved, seconds, iterations = ladderbench.solve(run, levels, reference, specification, header, points, 42e-9)
     print(f"{len(points)} operating points in {seconds:.1f} s, {iterations} Newton iterations", flush=True)
@@ -271,13 +276,19 @@ def recorded_sweep(folder, name, again=None, change=None):
     return folder, len(rows)
 
 
-def test_recorded_point_that_stopped_short_fails_with_its_place(tmp_path):
-    folder, count = recorded_sweep(tmp_path, "stopped_short.txt")
+def refusal(folder, name, again=None, change=None):
+    """The bench's message on a recorded sweep that it must refuse."""
+    folder, count = recorded_sweep(folder, name, again, change)
     with pytest.raises(ladderbench.BenchError) as error:
         ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
     print(error.value, flush=True)
-    assert str(error.value).startswith("point 1, code (0, 0, 0) at read level 2: TRIM +0.8810 uV from finer tap 0")
-    assert "(and 13 points more)" in str(error.value)
+    return str(error.value)
+
+
+def test_recorded_point_that_stopped_short_fails_with_its_place(tmp_path):
+    message = refusal(tmp_path, "stopped_short.txt")
+    assert message.startswith("point 1, code (0, 0, 0) at read level 2: TRIM +0.8810 uV from finer tap 0")
+    assert "(and 13 points more)" in message
 
 
 def test_recorded_point_far_short_fails_alone(tmp_path):
@@ -285,21 +296,15 @@ def test_recorded_point_far_short_fails_alone(tmp_path):
         for place, row in enumerate(rows):
             if place != 120 and abs(row[3] - row[4 + PLAN[place].finer]) > 1e-9:
                 row[3] = row[4 + PLAN[place].finer]
-    folder, count = recorded_sweep(tmp_path, "stopped_short.txt", change=keep_only_point_120)
-    with pytest.raises(ladderbench.BenchError) as error:
-        ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
-    print(error.value, flush=True)
-    assert str(error.value).startswith("point 120, code (2, 2, 2) at read level 1: TRIM +4.7471 uV from finer tap 2")
-    assert "points more" not in str(error.value)
+    message = refusal(tmp_path, "stopped_short.txt", change=keep_only_point_120)
+    assert message.startswith("point 120, code (2, 2, 2) at read level 1: TRIM +4.7471 uV from finer tap 2")
+    assert "points more" not in message
 
 
 def test_recorded_false_solutions_fail_with_the_first_place(tmp_path):
-    folder, count = recorded_sweep(tmp_path, "false_solutions.txt")
-    with pytest.raises(ladderbench.BenchError) as error:
-        ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
-    print(error.value, flush=True)
-    assert str(error.value).startswith("point 49, code (1, 4, 1) at read level 2: 2645 nA of I_L, outside")
-    assert "(and 2 points more)" in str(error.value)
+    message = refusal(tmp_path, "false_solutions.txt")
+    assert message.startswith("point 49, code (1, 4, 1) at read level 2: 2645 nA of I_L, outside")
+    assert "(and 2 points more)" in message
 
 
 def test_points_solved_again_take_the_place_of_the_first(tmp_path):
@@ -332,13 +337,11 @@ def column_at(place, column, value):
         "current_just_inside_the_band", "current_over_the_band", "current_just_under_the_top", "tap_too_far",
         "tap_just_inside"])
 def test_limits_of_a_solved_point(tmp_path, change, fails):
-    folder, count = recorded_sweep(tmp_path, "false_solutions.txt", again="solved_again.txt", change=change)
     if fails:
-        with pytest.raises(ladderbench.BenchError) as error:
-            ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
-        print(error.value, flush=True)
-        assert str(error.value).startswith("point 0, code (0, 0, 0) at read level 1")
+        message = refusal(tmp_path, "false_solutions.txt", "solved_again.txt", change)
+        assert message.startswith("point 0, code (0, 0, 0) at read level 1")
     else:
+        folder, count = recorded_sweep(tmp_path, "false_solutions.txt", "solved_again.txt", change)
         assert len(ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)) == count
 
 
@@ -347,10 +350,8 @@ def test_first_point_of_two_that_miss_is_named(tmp_path, order):
     def change(rows):
         trim_at(order[0], 5e-9)(rows)
         trim_at(order[1], 2e-9)(rows)
-    folder, count = recorded_sweep(tmp_path, "false_solutions.txt", again="solved_again.txt", change=change)
-    with pytest.raises(ladderbench.BenchError) as error:
-        ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
-    assert str(error.value).startswith("point 3, ") and "(and 1 points more)" in str(error.value)
+    message = refusal(tmp_path, "false_solutions.txt", "solved_again.txt", change)
+    assert message.startswith("point 3, ") and "(and 1 points more)" in message
 
 
 @pytest.mark.parametrize("text, message", [
@@ -383,12 +384,7 @@ def test_netlist_without_a_finer_tap_is_refused(tmp_path):
 def settling_iterations(netlist, folder, event_driven):
     """Newton iterations of one point solved again from scratch and then from its own solution, with or without
     the event-driven instance."""
-    specification = load_spec(ROOT / "spec.toml")
-    corner = specification.corner("tt")
-    run = ladderbench.Run(corner, 1.8, folder, netlist, None)
-    levels = ladderbench.read_levels(ROOT / "design" / "predictions.toml", "tt", 1.8, specification.read_levels)
-    reference = ladderbench.reference_device(ROOT / "design" / "sizes.toml")
-    header = ladderbench.corner_header(corner, 1.8, folder / "header.spice")
+    run, levels, reference, specification, header = typical_setting(netlist, folder)
     points = [ladderbench.Point(join_code(8, 7, 3), 0)] * 2
     deck = ladderbench.render_deck(run, levels, reference, specification, header, folder / "ladder.sp", points,
                                    "settle", [0])
@@ -398,7 +394,6 @@ def settling_iterations(netlist, folder, event_driven):
     if not event_driven:
         text = text.replace("AHOLD [vdd] [held] hold\n", "")
     deck.write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(ladderbench.SPICE_INIT) + "\n")
     seconds, iterations = ladderbench.simulate(deck, len(points))
     print(f"{'with' if event_driven else 'without'} the event-driven instance: {iterations} iterations in "
           f"{seconds:.1f} s", flush=True)
