@@ -464,7 +464,7 @@ def solve(run, levels, reference, specification, header, points, expected):
     misses after that fails the run.
     """
     seconds, iterations = 0.0, 0
-    again = []
+    found, again = {}, []
     for mode in MODES:
         if mode != MODES[0] and not again:
             break
@@ -473,9 +473,7 @@ def solve(run, levels, reference, specification, header, points, expected):
         taken, counted = simulate(deck, len(points))
         seconds += taken
         iterations += counted
-        found = read_points(run.folder / FILES[MODES[0]], len(points), required=True)
-        for later in MODES[1:MODES.index(mode) + 1]:
-            found.update(read_points(run.folder / FILES[later], len(points)))
+        found.update(read_points(run.folder / FILES[mode], len(points), required=mode == MODES[0]))
         if len(found) != len(points):
             break
         again = sorted(missed(points, found, expected))
