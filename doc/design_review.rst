@@ -9,7 +9,8 @@ back to the case it guards, and to see which findings are still open.
 
 Findings DR1 to DR12 keep the numbers of the Design review of the trimbuf plan.
 R2-1 is a case from a later review of the same plan. R3-1 to R3-5 come from
-its third round, the review of the changed calibration part.
+its third round, the review of the changed calibration part, and R4-4 from
+its fourth, the review of the changes after the sized design was measured.
 
 The device tables, the input pair cell trimpair, the test row nfetrow and the
 test that holds spec.toml equal to the locked limits are built. The
@@ -134,20 +135,16 @@ Findings
        six extractions, take about 25 minutes on 8 cores and 70 to 90 minutes
        on 2 cores, over the 60-minute limit.
      - Serious, open
-     - No fix yet. Each calibration sample loads the models once and uses
-       about 60 operating points, the table sweep runs its corners side by
-       side, and sign-off starts once with all cores. The finding stays open
-       until the time of one sample and of a whole CI run are measured.
-     - Not built yet. The time of one calibration sample and of the whole CI
-       run, measured as soon as the cal bench exists. The table sweep is
-       built. At commit 38d295f it took 189 s of a 260 s CI run on 8 cores
-       and 655 s of a 729 s CI run on 2 cores. With the sizing, the
-       prediction check and the loop and supply benches, CI took 686 s on
-       8 cores and 1076 s on 2 cores at commit 06d7e6e. The ladder bench
-       adds ten runs of 240 s to 950 s each, which took 1,194 s of the
-       sign-off run on 8 cores at the commit that adds the trim ladder. All
-       4096 codes at every run would take five to six times as long, so
-       sign-off runs the 736 codes that hold the ladder's figures.
+     - The budget is 60 minutes on the machine that CI runs on, 8 cores
+       today, with 25 minutes as the aim there. On 2 cores the time is
+       measured and stated. The ladder bench solves 512 operating points a
+       run instead of 1,472, the project's own runs load only the continuous
+       models, and the tests run on every core. The cal bench is planned from
+       one calibration-like run, timed now, in `CI time`_ below.
+     - The CI run time recorded by every landing, and the times of every
+       step, bench and fault in `CI time`_. The 2-core case stays open,
+       because the cal bench alone, with its two fault entries, is estimated
+       at 36 to 64 minutes on 8 cores and two to four hours on 2 cores.
    * - DR9
      - Sign-off fails a figure that meets a lone maximum only by its sign. A
        signed residual_uv therefore fails the samples of one sign or passes a
@@ -295,6 +292,25 @@ Findings
        the headroom deck in `Trim current across the read levels`_. Not
        built yet is the 1.2 % limit on I_L in the ladder sizing, which
        chooses the source that the ladder draws.
+   * - R4-4
+     - CI on 2 cores. Sign-off was taken to load the whole library section,
+       7.8 s, for every run. The calibration rows and their fault entries ask
+       for about 600 runs, 39 minutes of loading alone on 2 cores, and with
+       the other benches, the tests and a ladder bench cut to a tenth, about
+       66 minutes on 2 cores before any analysis.
+     - Serious
+     - The budget is 60 minutes on the machine that CI runs on, 8 cores
+       today, with 25 minutes as the aim there, and the 2-core time is
+       measured and stated. The project's own runs load only the continuous
+       models. One calibration-like run is timed before the cal bench is
+       built.
+     - The measurements in `CI time`_. Sign-off's header includes the
+       section's files directly and loads in 0.2 s to 0.4 s. The 7.7 s is
+       ngspice's selection of a section with ``.lib``, which only the
+       project's own decks used. Loading is therefore no part of the budget.
+       The cost is the operating point. One of the whole block after a code
+       change takes 700 to 1,000 Newton iterations from scratch, so the cal
+       bench still cannot fit 60 minutes on 2 cores.
 
 
 Trim current across the read levels
@@ -484,3 +500,200 @@ on top of commit 864f10a. They equal those of the deck's first run.
 A plain mirror of W/L 2/4 loses 6.19 %, five times the ladder's share,
 because at its gm/ID its output needs roughly 2/(gm/ID), about 0.26 V, to stay
 out of triode.
+
+CI time
+-------
+
+This section measures what CI spends its time on, for DR8 and R4-4, and plans
+the benches that are still to come.
+
+Model loads
+~~~~~~~~~~~
+
+Sign-off writes a corner's library section out as ``.param`` and
+``.include`` cards with whole paths, legacy discrete models included, and a
+run with that header loads in 0.2 s to 0.4 s at ss, with or without
+mismatch. A deck that selects the same section with ``.lib`` takes 7.7 s to
+8.9 s, because ngspice reads the kit's combined library to select it. Only the
+project's own decks did that. They now take their cards from
+``artrim.models``, which writes out the continuous part of the section and the
+fixed-width resistors, and load in about 0.1 s. ``tests/test_model_cards.py``
+holds one operating point of every device model that the project uses equal
+with these cards to the full section's at every corner, to ten digits.
+
+The table sweep keeps one ngspice run per device, corner and length. One run
+per device and corner, looping over the lengths, took as long on 2 cores
+(176.7 s against 175.5 s), and the tables of both equal those of the full
+section at every point.
+
+Where the ladder bench's iterations go
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the kit's compatibility mode ngspice runs its whole operating-point search
+at every point of a DC sweep, so every code of the ladder bench of commit
+411e0d1 was solved from scratch. That took 26 to 36 Newton iterations of
+2.5 ms to 4 ms each on trimladder, where a point that changes nothing would
+take 2 to 4. About one point in 50 landed on a false solution of the kit's
+resistor model and was solved again in small steps, each of them from
+scratch too, which took more than the rest of the run at some corners. Per iteration, the
+221 BSIM4 devices and the 88 res_xhigh_po segments, whose voltage
+coefficients ngspice evaluates as behavioural sources, take about equal
+shares.
+
+The bench now reads the 16 finer taps of a coarse and fine pair in one
+operating point, 512 points a run instead of 1,472, and holds TRIM to its tap
+at every point. The ways of cutting the cost below were tried and are not
+used.
+
+- An event-driven XSPICE instance in the deck puts the DC sweep on XSPICE's
+  path, which starts each point from the one before. A point then takes 2 to
+  4 iterations where nothing changes and about 20 where the code inputs do,
+  at 2.3 ms each, and 736 codes at tt and 1.62 V gave no false solution. At
+  1.98 V, though, such a point can settle with a pass gate of a fine tree
+  microvolts away from its state at the solution, 11 uV on FLOW at tt, and
+  no check at the point shows it. At sf and 1.62 V such a sweep gave a least
+  cover of 101.16 % where the sweep from scratch gives 101.36 %. Solving each code twice or three times along that path does not cure
+  it. The bench uses the path only to solve again, from scratch and then from
+  their own solution, the points that miss its checks.
+- Holding every net of the cell at its solution through bench sources, then
+  releasing them, still cost about 20 iterations at the release. The
+  devices' limiting and ngspice's extrapolation of their voltages from the
+  two points before set the count, not the starting point.
+- A reltol of 1e-6 holds the taps tighter but stalled Newton at fs, and 3e-7
+  and 1e-7 stalled it at tt.
+- ``.option bypass=1`` cut a sweep from scratch by 2 %. In a deck of the whole
+  block at ss it left every operating point on a state that is no solution,
+  with OUT 390 mV above INP and 47 mA from VDD.
+- ``itl1=300`` in place of 100 took 9 % more iterations for the same points.
+
+``iterations_per_point`` of the sign-off run at eef394d is 30 to 41, and 97 at
+sf and 1.98 V, where 178 of the 512 points of the sweep from scratch miss the
+checks and the bench solves them again.
+
+Side by side on one core each, at 1.62 V, the bench took 0.112 of the CPU
+time of the bench of commit 411e0d1 at tt and 0.097 at fs, as the ladder guide
+shows. Within the runs of CI below, eight or two runs side by side, its ten
+runs took 0.285 of the earlier ten's time on 8 cores (1,088 s against
+3,818 s) and 0.286 on 2 cores (1,016 s against 3,550 s). The tenth that the
+cut aimed at is reached at fs only.
+
+The runs of CI
+~~~~~~~~~~~~~~
+
+Each run is ``.ci/run`` on a clean clone with a copy of the shared folder
+beside it, an empty HOME and a virtual environment of its own, on this
+machine's 8 cores or held to 2 cores with ``taskset -c 0,1``. The steps are
+timed from the run's own output, and the sign-off checks give their own
+times.
+
+.. list-table:: Times of ``.ci/run``, in seconds of wall time
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Step
+     - 411e0d1, 8 cores
+     - 411e0d1, 2 cores
+     - eef394d, 8 cores
+     - afb8709, 2 cores
+   * - Package install into a new environment
+     - 49
+     - not timed
+     - 45
+     - 49
+   * - Table sweep, 80 ngspice runs
+     - 162
+     - 421
+     - 65
+     - 217
+   * - Sizing
+     - 143
+     - 195
+     - 96
+     - 167
+   * - Tests
+     - 623, one after another
+     - 611, one after another
+     - 159, eight side by side
+     - 487, two side by side
+   * - Sign-off: lock, drc, lvs and pex
+     - 12
+     - 12
+     - 11
+     - 12
+   * - Sign-off: spec, with the ten ladder runs, ten loop runs and five supply runs
+     - 868
+     - 1,853
+     - 223
+     - 523
+   * - The ten ladder runs together, each from its start to its end
+     - 3,818
+     - 3,550
+     - 1,088
+     - 1,016
+   * - Sign-off: the fault gmb_sign_flipped
+     - 174
+     - 209
+     - 113
+     - 144
+   * - The whole run
+     - 2,049
+     - 3,359
+     - 729
+     - 1,619
+
+The runs at 411e0d1 end with a failed lock check, because the shared lock now
+narrows three of the pending rows that that commit's list held wider. The
+lock check takes no time, and every other check ran as it would have. The
+loop and supply runs take 1 s to 2 s each, 20 s in all.
+
+
+The calibration bench and what else is to come
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One calibration-like run was timed at ss and 1.62 V. It held sign-off's
+header, the netlists of bufcore and trimladder wired as in the plan, the
+all-HRS load at the 50 mV read, and twelve codes along a plausible search
+path. Every code
+change costs an operating point from scratch of 700 to 1,000 Newton
+iterations, mostly dynamic gmin stepping, as twelve ``op`` commands or as a
+sweep along XSPICE's path alike, because there the continuation from the
+point before fails within its 50 iterations and ngspice falls back to the
+full search. A sample took 28.7 s alone on the machine and 51 s as the median of 13
+runs on a shared one. Per sample the time is about 1.6 s plus 2.3 s to 4.2 s
+for each operating point.
+
+Sign-off's help says that a fault entry with ``fails = "spec:ROW"`` simulates
+that row alone, not whether it runs every sample. If it does, the cal bench
+and the two entries of the swapped-decoder fault ask for 600 runs, as the
+plan counts. The table gives estimates from the timed run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Operating points a sample
+     - CPU time of 600 runs
+     - 8 cores
+     - 2 cores
+   * - 12, as timed
+     - 17,400 s to 30,600 s
+     - 36 to 64 minutes
+     - 145 to 255 minutes
+   * - 8, the plan's most on average
+     - 11,800 s to 20,900 s
+     - 25 to 44 minutes
+     - 99 to 174 minutes
+   * - 5, the plan's aim
+     - 7,700 s to 13,400 s
+     - 16 to 28 minutes
+     - 65 to 112 minutes
+
+The sampled ladder bench reads a few operating points of trimladder per
+sample, 40 samples at two supplies, at about 0.1 s to 0.15 s an operating
+point from scratch, a few minutes of CPU in all. After extraction every bench
+runs on netlists with the wiring's capacitance, which changes no operating
+point but adds nodes. The ladder bench, now 1,088 s of its ten runs on
+8 cores, is the one to watch there. The budget of 60 minutes on 8 cores
+therefore holds the present run with the cal bench at five to eight
+operating points a sample, but not the aim of 25 minutes, and 2 cores cannot
+hold it.

@@ -308,12 +308,12 @@ Which codes run
 
 TRIM is open in the bench and draws only the leakage of the finer tree, so
 the finer code changes nothing in the strings. One operating point of a
-coarse and fine pair therefore gives the tap of every finer code at once: the
-bench reads the 16 taps of the finer string against TRIMREF. It runs each of
+coarse and fine pair therefore gives the tap of every finer code at once, and
+the bench reads the 16 taps of the finer string against TRIMREF. It runs each of
 the 256 pairs once at each read level, 512 operating points, and writes the
-taps of the 736 codes that hold every figure: every coarse and fine code with
-the finer code at both ends, and every finer code at the coarse and fine
-codes 0, 7, 8 and 15. ``--every-code`` writes all 4096 codes from the same
+taps of the 736 codes that hold every figure. These are every coarse and fine
+code with the finer code at both ends, and every finer code at the coarse and
+fine codes 0, 7, 8 and 15. ``--every-code`` writes all 4096 codes from the same
 operating points.
 
 The pairs run in the order of the Gray sequence, each at both read levels in
@@ -333,7 +333,7 @@ DC sweep from scratch, at 25 to 40 Newton iterations on this netlist. A point
 that lands on a false solution of the kit's resistor model, with an I_L
 outside half to twice the predicted one or more than 0.5 V between a tap and
 TRIMREF, or that stops short of the solution, with TRIM off its tap, is solved
-again in a second ngspice run: from scratch and then four times from its own
+again in a second ngspice run, from scratch and then four times from its own
 solution. A point that still misses is solved in a third run in steps of
 1/16 of the count from the point before, and a point that misses after that
 fails the bench with its place and code. The second and third runs hold an
@@ -342,8 +342,8 @@ point of their sweeps from the one before.
 
 The whole sweep does not run on that path. Started from the one before, a
 point at 1.98 V can settle with a pass gate of a fine tree microvolts away
-from its state at the solution, and no check at the point shows it: at tt and
-1.98 V such a sweep gave a least cover of 98.2 % where the sweep from scratch
+from its state at the solution, and no check at the point shows it. At tt and
+1.98 V such a sweep gave a least cover of 98.2 %, where the sweep from scratch
 gives 101.36 %.
 
 The bench prints its progress every 64 points, the points it solves again,
@@ -393,13 +393,13 @@ It writes into ``build/ladder/sf_1.98v/`` and takes the netlist from
 Results
 -------
 
-The figures below come from ``signoff run signoff/trimbuf.toml`` on the
-working tree of 2026-12-20 that became the commit adding this page, with
-ngspice 45 on this machine's 8 cores. Each cell gives the bench's figure and,
-in brackets, the sizing's prediction for the same corner and supply. The
-cover is the least of both stages; cover_max_pct has no prediction over every
-code. The last column gives the run's wall time with eight runs side by side,
-and the points solved again by a small-step sweep and by source stepping.
+The figures below come from ``signoff run signoff/trimbuf.toml`` within
+``.ci/run`` on a clean clone of commit eef394d, with ngspice 45 on this
+machine's 8 cores. Each cell gives the bench's figure and, in brackets, the
+sizing's prediction for the same corner and supply. The cover is the least of
+both stages, and cover_max_pct has no prediction over every code. The last column
+gives the run's wall time with eight runs side by side, and the points solved
+again from scratch and in small steps.
 
 .. list-table::
    :header-rows: 1
@@ -418,70 +418,70 @@ and the points solved again by a small-step sweep and by source stepping.
      - 103.27
      - 24.69 (24.66)
      - 0.314 (0.314)
-     - 796 s, 14 and 4
+     - 107 s, 12 and 0
    * - tt, 1.98 V
      - 15.04 (14.99)
      - 101.36 (101.36)
      - 103.26
      - 24.70 (24.66)
      - 0.149 (0.150)
-     - 260 s, 4 and 0
+     - 93 s, 5 and 0
    * - ss, 1.62 V
      - 17.17 (17.11)
      - 101.39 (101.39)
-     - 103.27
+     - 103.28
      - 28.23 (28.17)
-     - 0.361 (0.359)
-     - 534 s, 17 and 2
+     - 0.360 (0.359)
+     - 99 s, 19 and 0
    * - ss, 1.98 V
      - 17.16 (17.09)
      - 101.26 (101.26)
-     - 103.26
+     - 103.27
      - 28.22 (28.16)
      - 0.152 (0.151)
-     - 269 s, 1 and 0
+     - 92 s, 2 and 0
    * - ff, 1.62 V
      - 12.86 (12.82)
      - 101.47 (101.47)
      - 103.26
      - 21.10 (21.09)
      - 0.280 (0.279)
-     - 242 s, 4 and 0
+     - 80 s, 3 and 1
    * - ff, 1.98 V
      - 12.87 (12.84)
-     - 101.42 (101.43)
+     - 101.43 (101.43)
      - 103.26
-     - 21.11 (21.11)
+     - 21.12 (21.11)
      - 0.147 (0.147)
-     - 312 s, 20 and 0
+     - 105 s, 10 and 0
    * - sf, 1.62 V
      - 14.81 (14.76)
      - 101.36 (101.36)
      - 103.26
      - 24.31 (24.28)
      - 0.407 (0.407)
-     - 459 s, 15 and 1
+     - 93 s, 7 and 0
    * - sf, 1.98 V
      - 14.80 (14.75)
      - 101.23 (101.23)
      - 103.25
      - 24.31 (24.28)
      - 0.154 (0.154)
-     - 625 s, 87 and 1
+     - 212 s, 178 and 3
    * - fs, 1.62 V
-     - 15.24 (15.19)
+     - 15.25 (15.19)
      - 101.48 (101.49)
-     - 103.35
+     - 103.28
      - 25.05 (25.02)
      - 0.260 (0.260)
-     - 944 s, 37 and 9
+     - 90 s, 13 and 0
    * - fs, 1.98 V
      - 15.26 (15.21)
      - 101.43 (101.44)
      - 103.27
      - 25.06 (25.03)
-     - 0.146 (0.146)
-     - 405 s, 7 and 2
+     - 0.145 (0.146)
+     - 84 s, 27 and 0
 
 Every row and goal holds at every corner and supply. The least step is
 12.9 uV at ff and 1.62 V, a finer step, the least cover 101.23 % at sf and
@@ -489,22 +489,86 @@ Every row and goal holds at every corner and supply. The least step is
 at sf and 1.62 V. The sizing's network predicts every figure within 0.07 uV,
 0.01 % of cover and 0.06 uV of jump.
 
-Each run loads the models once and simulates 1,472 operating points. With
-ten runs on 8 cores the ladder bench took 1,194 s of the sign-off run.
+Each run loads the models once and solves 512 operating points. The ten runs
+took 1,088 s together, eight side by side on 8 cores, and the spec check of
+the sign-off run 223 s. The bench of commit 411e0d1 solved 1,472 operating
+points a run, and its ten runs took 3,818 s together and the spec check 868 s
+in the same kind of run.
+
+Against the bench of 1,472 operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench of commit 411e0d1 ran every one of the 736 codes at both read levels
+as an operating point of its own. Both benches ran side by side on one core
+each, at tt and at fs, both at 1.62 V, on the working tree that became commit
+551addd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Quantity
+     - tt, 1.62 V
+     - fs, 1.62 V
+     - Bound of the comparison
+   * - CPU time, this bench over the earlier one
+     - 101 s over 906 s, 0.112
+     - 105 s over 1,090 s, 0.097
+     - 0.1
+   * - step_min_uv
+     - 15.0317 against 15.029
+     - 15.247 against 15.2441
+     - 0.01 uV
+   * - cover_pct, jump_max_uv, il_change_pct
+     - equal to the printed digits
+     - equal to the printed digits
+     - 0.01 uV, 0.01 %
+   * - cover_max_pct
+     - 103.271 against 103.269
+     - 103.277 against 103.353
+     - 0.01 %
+   * - Codes whose taps differ by more than 0.01 uV
+     - 8 of 1,472, at most 0.38 uV
+     - 14 of 1,472, at most 0.43 uV
+     - none
+
+The step differs by 0.003 uV because this bench reads the finer taps, where
+the earlier one applied each finer code, and the finer tree's leakage reaches
+the string at another tap. The taps that differ by more than 0.01 uV, and the
+cover_max_pct of fs, come from points where the earlier bench's operating
+point stopped short of the solution. A third solution of every point, from
+scratch and then twice from its own solution, with the points that fail the
+TRIM check of this bench left out (34 at tt and 11 at fs), agrees with this
+bench within 0.0001 uV at every one of its 1,376 and 1,422 codes, and with the
+earlier bench only within 0.38 uV and 0.43 uV. Those decks were run from a
+folder outside the repository and are not kept.
+
+Two of the comparison's bounds are missed. At tt this bench takes 0.112 of the
+earlier one's CPU time against 0.1, and the taps and the cover of the points
+where the earlier bench stopped short differ by more than the bounds.
 
 Checks of the figures
 ~~~~~~~~~~~~~~~~~~~~~
 
-``tests/test_ladder_bench.py`` runs the bench's own deck at tt and 1.8 V for
-two codes and compares V(TRIM) - V(TRIMREF) with a hand calculation, I_L
+``tests/test_ladder_bench.py`` runs the bench's own decks at tt and 1.8 V for
+two codes and compares their taps against TRIMREF with a hand calculation, I_L
 times the summed segments of the kit's formula, with the loading of the
 coarse segment by the fine string and of the fine segment by the finer
-string. Code (11, 5, 9), above TRIMREF, gives 12,649.2 uV against 12,654.3 uV
-by hand, and code (3, 10, 6), below it, -16,301.5 uV against -16,309.6 uV,
-both within 0.05 % against a bound of 2 %.
+string. At commit afb8709, code (11, 5, 9), above TRIMREF, gives 12,648.8 uV
+where the calculation gives 12,653.9 uV, and code (3, 10, 6), below it,
+-16,301.0 uV where it gives -16,309.1 uV, both within 0.05 % against a bound
+of 2 %.
 ``tests/test_ladder_sizing.py`` holds the sizing's nodal solution of one code
 to the same hand calculation within 0.1 %, and ``tests/test_ladder_figures.py``
 holds the figure code to recorded tables with defects just past each limit.
+The same test file holds the bench's checks of a solved point to recorded
+sweeps: one along XSPICE's path in which fourteen points stopped short of the
+solution, the first 0.881 uV and another 4.747 uV from its finer tap, and one
+of this bench in which three points are false solutions with microamperes of
+I_L, which the bench refuses with their place until their solutions from the
+second run take their place. Cases just past the TRIM check, the band of I_L
+and the span of the taps, and a missing, short or garbled sweep file, fail as
+they must.
 ``tests/test_trimladder_netlist.py`` simulates the decoders at tt for every
 4-bit code of every stage and requires exactly one select line of each
 predecoder to be asserted.

@@ -73,7 +73,8 @@ Building the tables
 
 Run ``make tables``. It calls ``python -m artrim tables``, which starts one
 ngspice process for each device, corner and length, 80 runs in all. Each run
-loads the models once, uses one thread and works in its own folder under
+loads the corner's continuous models once, from the cards that
+``artrim.models`` writes, uses one thread and works in its own folder under
 ``build/tables/runs/``, where its deck and log stay. The runs go side by side on
 every core that the process may use, and ``--jobs N`` sets another number. A
 line is printed as each run finishes. When all runs are done, the tool builds
@@ -213,8 +214,10 @@ Run time
 --------
 
 Each run loads the models once and sweeps 120,000 points. The times below
-come from ``make tables`` in ``.ci/run`` on clean clones at commit 38d295f.
-With eight runs at a time, one run took 14 s to 20 s.
+come from ``make tables`` in ``.ci/run`` on clean clones at the commits
+named. At 38d295f each run selected its corner's section of the kit's library
+with ``.lib``, which takes ngspice about 8 s, and with eight runs at a time
+one run took 14 s to 20 s.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +225,11 @@ With eight runs at a time, one run took 14 s to 20 s.
 
    * - Cores
      - Wall time of the 80 runs
-   * - 8, eight runs at a time
+   * - 8, eight runs at a time, commit 38d295f
      - 189 s
-   * - 2 (``taskset -c 0,1``), two runs at a time
+   * - 2 (``taskset -c 0,1``), two runs at a time, commit 38d295f
      - 655 s
+   * - 8, eight runs at a time, commit eef394d
+     - 65 s
+   * - 2 (``taskset -c 0,1``), two runs at a time, commit afb8709
+     - 217 s

@@ -43,8 +43,8 @@ AHOLD [vdd] [held] hold
 
 * The default gmin of 1 pS across each junction passes about 1 pA, a fiftieth of the finer string's current.
 .option gmin={{ gmin }}
-* Nodes near 1 V converge to 10 uV by the relative tolerance and currents to 1 fA. A tighter relative tolerance
-* stalls Newton at the fast corners; the bench finds the points that stop short by their TRIM.
+* Nodes near 1 V converge to 10 uV by the relative tolerance and currents to 1 fA. A tenth of this tolerance
+* stalled Newton at fs; the bench finds the points that stop short by their TRIM instead.
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15
 
 .control

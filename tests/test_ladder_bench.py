@@ -131,7 +131,7 @@ def test_tap_voltage_matches_the_hand_calculation(typical_rows, name):
     code = HAND_CODES[name]
     simulated, current = typical_rows[(50, join_code(*code))]
     expected = hand_tap(current, *code)
-    print(f"code {code}: I_L {current:.4f} nA, tap {simulated:.2f} uV simulated and {expected:.2f} uV by hand",
+    print(f"code {code}: I_L {current:.4f} nA, tap {simulated:.2f} uV simulated and {expected:.2f} uV calculated",
           flush=True)
     assert (simulated > 0) == (code[0] >= 8)
     assert simulated == pytest.approx(expected, rel=0.02)

@@ -30,7 +30,7 @@ test requirements, sweeps the device tables and passes the tests. Both install t
 | xschem | netlists the schematics, with the kit's xschemrc |
 | Magic, Netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
 | ngspice 45 | simulation, and the sweep of the device tables |
-| Python 3.11 with pip | the tool itself, with Jinja2, klayout, NumPy, SciPy, pygmid and Matplotlib from PyPI |
+| Python 3.11 with pip | the tool itself, with Jinja2, klayout, NumPy, SciPy, pygmid and Matplotlib from PyPI, and pytest with pytest-xdist for the tests |
 | sky130A under `PDK_ROOT` | models, layer map, xschem symbols |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/trimbuf.toml` is signed off. `SIGNOFF OPEN` means
@@ -74,3 +74,13 @@ The times below come from runs on this machine, which has 8 cores. Each names th
 | `.ci/run` on another clean clone with an empty HOME, held to 2 cores with `taskset -c 0,1` | 06d7e6e | 1076 s |
 | `make size` within the first of those runs, on 8 cores | 06d7e6e | 103 s |
 | `make size` within the second, on 2 cores | 06d7e6e | 112 s |
+| `.ci/run` on a clean clone with a copy of the shared folder beside it and an empty HOME, with the ladder testbench of 1,472 operating points a run (its lock check fails on the later lock) | 411e0d1 | 2049 s |
+| `.ci/run` on another such clone, held to 2 cores with `taskset -c 0,1` | 411e0d1 | 3359 s |
+| `.ci/run` on a clean clone as above, with the ladder testbench of 512 operating points, the light model cards and the tests side by side | eef394d | 729 s |
+| `.ci/run` on another such clone, held to 2 cores with `taskset -c 0,1` | afb8709 | 1619 s |
+| the tests within the first of the last two runs, eight side by side | eef394d | 159 s |
+| `make tables` within the same run, on 8 cores | eef394d | 65 s |
+| the ten runs of the ladder testbench within the same run, each from its start to its end, summed | eef394d | 1088 s |
+
+The design review's section on CI time gives the time of every step of these runs, and the
+ladder guide the testbench's own run times.
