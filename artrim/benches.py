@@ -153,7 +153,8 @@ def statements(path):
     return lines
 
 
-def _subcircuit(path, name):
+def subcircuit_lines(path, name):
+    """The element lines of a subcircuit in a SPICE netlist, each split into words."""
     inside = None
     for line in statements(path):
         words = line.split()
@@ -168,11 +169,11 @@ def _subcircuit(path, name):
 
 def input_device(bufcore, trimpair):
     """The @m path of trimpair's device MA inside bufcore, instance XDUT of the loop bench."""
-    instances = [words[0] for words in _subcircuit(bufcore, "bufcore")
+    instances = [words[0] for words in subcircuit_lines(bufcore, "bufcore")
                  if words[0][0].lower() == "x" and "trimpair" in (word.lower() for word in words[1:])]
     if len(instances) != 1:
         raise BenchError(f"{bufcore}: bufcore holds {len(instances)} trimpair instances, not one")
-    devices = [words for words in _subcircuit(trimpair, "trimpair") if words[0].lower() == "xma"]
+    devices = [words for words in subcircuit_lines(trimpair, "trimpair") if words[0].lower() == "xma"]
     if len(devices) != 1:
         raise BenchError(f"{trimpair}: trimpair holds {len(devices)} devices XMA, not one")
     models = [word for word in devices[0][1:] if word.lower().startswith("sky130_fd_pr__")]

@@ -11,8 +11,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from artrim import benches, cells, ladderfigures, models, schematic, spec, tomlfile
-from artrim.layout.tech import TechError
+from artrim import benches, cells, ladderfigures, schematic, spec, tomlfile
 from artrim.tables import SPICE_INIT
 
 GENERATOR = "artrim ladder-bench"
@@ -161,28 +160,21 @@ def subcircuit_ports(path, name):
 def subcircuit_nets(path, name):
     """The nets of a subcircuit in a SPICE netlist, in lower case: its ports and its elements' nodes."""
     try:
-        lines = benches.statements(path)
+        elements = benches.subcircuit_lines(path, name)
     except benches.BenchError as error:
         raise BenchError(str(error)) from None
-    nets, inside = set(), False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside = True
-            nets.update(word.lower() for word in words[2:] if "=" not in word)
-        elif words[0].lower() == ".ends" and inside:
-            return nets
-        elif inside and words[0][0].lower() in "xmr":
-            nets.update(word.lower() for word in words[1:] if "=" not in word)
-    raise BenchError(f"{path}: no subcircuit {name}")
+    nets = {port.lower() for port in subcircuit_ports(path, name)}
+    for words in elements:
+        nets.update(word.lower() for word in words[1:] if "=" not in word)
+    return nets
 
 
 def corner_header(corner, vdd, path):
     """Models, temperature and supply of a corner, for a run outside sign-off."""
     try:
-        cards = models.model_cards(corner)
-    except TechError as error:
-        raise BenchError(f"no model cards of corner {corner.name}: {error}") from None
+        cards = benches.corner_models(corner)
+    except benches.BenchError as error:
+        raise BenchError(str(error)) from None
     lines = [f"* models of corner {corner.name} for {GENERATOR}: process {corner.process}, res {corner.res}, "
              f"cap {corner.cap}", *cards, f".temp {number(corner.temp)}", f".param vdd={number(vdd)}"]
     path = Path(path)
@@ -528,7 +520,8 @@ def main(argv=None):
         codes = range(ladderfigures.CODES) if args.every_code else ladderfigures.signoff_codes()
         points = plan(codes, len(levels))
         expected = trim_current(args.sizes)
-        missing = [net for net in finer_taps() if net.lower() not in subcircuit_nets(run.netlist, CELL)]
+        nets = subcircuit_nets(run.netlist, CELL)
+        missing = [net for net in finer_taps() if net.lower() not in nets]
         if missing:
             raise BenchError(f"{run.netlist}: {CELL} has no net {', '.join(missing)}, the finer taps that the bench "
                              f"reads")
