@@ -565,6 +565,26 @@ used.
   block at ss it left every operating point on a state that is no solution,
   with OUT 390 mV above INP and 47 mA from VDD.
 - ``itl1=300`` in place of 100 took 9 % more iterations for the same points.
+- ``.option klu`` sent most of the first 64 points of the sweep at tt and
+  1.62 V through gmin and source stepping, and had solved 40 of them after
+  14 minutes. The default solver takes 2,137 iterations and 14.3 s for the
+  64 points.
+- A transient through the first 64 points at tt and 1.62 V, each code held
+  for 1 ms with Gear integration, took 25,013 iterations in 4,137 time
+  steps, about 390 iterations a point.
+- Solving the points that miss a check again in steps of 1/8 or 1/4 of the
+  count, in place of 1/16, saved at most a fifth of their iterations at sf
+  and 1.98 V and left 16 or 40 of its 179 points unsolved instead of 3. Such
+  a point took 184 iterations with five solutions and 148 with two, so most
+  of its cost is the first solution, from scratch.
+
+These were measured on the decks of the bench at commit ae4b8e6, and at sf
+and 1.98 V on those of the CI run of commit bb22b81. A profile of the sweep at
+tt and 1.62 V puts about a quarter of ngspice's time in one function that
+dispatches on the node types of an expression. The resistor bodies of the
+kit's res_xhigh_po model evaluate their voltage coefficients as such
+expressions, and so do the bench's code sources. The cell's resistors set most
+of that cost, and the bench does not change the cell.
 
 ``iterations_per_point`` of the sign-off run at eef394d is 30 to 41, and 97 at
 sf and 1.98 V, where 178 of the 512 points of the sweep from scratch miss the
