@@ -583,8 +583,8 @@ and 1.98 V on those of the CI run of commit bb22b81. A profile of the sweep at
 tt and 1.62 V puts about a quarter of ngspice's time in one function that
 dispatches on the node types of an expression. The resistor bodies of the
 kit's res_xhigh_po model evaluate their voltage coefficients as such
-expressions, and so do the bench's code sources. The cell's resistors set most
-of that cost, and the bench does not change the cell.
+expressions, 88 of them, and so do the bench's 13 code and level sources. The
+bench does not change the cell's resistors.
 
 ``iterations_per_point`` of the sign-off run at eef394d is 30 to 41, and 97 at
 sf and 1.98 V, where 178 of the 512 points of the sweep from scratch miss the
