@@ -15,7 +15,7 @@ from artrim.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ladder"
-SIZES = CASES / "sizes.toml"
+SIZES = ROOT / "design" / "sizes.toml"
 LEVELS = [ladderbench.Level(0.05, 1.0136, 0.27318), ladderbench.Level(0.3, 1.2628, 0.27283)]
 
 # Kit resistor at the nominal corner: R = Rsh (L - 0.0592) / Weff + 2 Rhead
@@ -107,7 +107,7 @@ def typical_setting(netlist, folder):
     corner = specification.corner("tt")
     run = ladderbench.Run(corner, 1.8, folder, netlist, None)
     levels = ladderbench.read_levels(ROOT / "design" / "predictions.toml", "tt", 1.8, specification.read_levels)
-    reference = ladderbench.reference_device(ROOT / "design" / "sizes.toml")
+    reference = ladderbench.reference_device(SIZES)
     header = ladderbench.corner_header(corner, 1.8, folder / "header.spice")
     (folder / ".spiceinit").write_text("\n".join(ladderbench.SPICE_INIT) + "\n")
     return run, levels, reference, specification, header
@@ -120,7 +120,8 @@ def typical_rows(netlist, tmp_path_factory):
     codes = [join_code(*code) for code in HAND_CODES.values()]
     points = ladderbench.plan(codes, len(levels))
     print(f"running the ladder decks at tt and 1.8 V for codes {codes}", flush=True)
-    solved, seconds, iterations = ladderbench.solve(run, levels, reference, specification, header, points, 42e-9)
+    expected = ladderbench.trim_current(SIZES)
+    solved, seconds, iterations = ladderbench.solve(run, levels, reference, specification, header, points, expected)
     print(f"{len(points)} operating points in {seconds:.1f} s, {iterations} Newton iterations", flush=True)
     rows = ladderbench.tap_rows(points, solved, levels, codes)
     return {(read, code): (tap, current) for read, code, tap, current in rows}
