@@ -11,10 +11,12 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 BENCHES := $(BUILD)/benches/loop.sp $(BUILD)/benches/supply.sp
 TABLES := $(BUILD)/tables/.swept
-TABLE_SOURCES := artrim/tables.py artrim/models.py artrim/lookup.py artrim/rawfile.py templates/sweep.sp.j2 spec.toml
+TABLE_SOURCES := artrim/tables.py artrim/models.py artrim/ngspice.py artrim/lookup.py artrim/rawfile.py \
+	templates/sweep.sp.j2 spec.toml
 DESIGN := design/sizes.toml design/predictions.toml
-SIZING_SOURCES := artrim/sizing.py artrim/ladder.py artrim/models.py artrim/curves.py artrim/design.py artrim/lookup.py \
-	templates/ladder_devices.sp.j2 spec.toml
+SIZING_SOURCES := artrim/sizing.py artrim/amplifier.py artrim/resistor.py artrim/ladder.py artrim/ladderdevices.py \
+	artrim/block.py artrim/trimcode.py artrim/ngspice.py artrim/models.py artrim/curves.py artrim/design.py \
+	artrim/lookup.py templates/ladder_devices.sp.j2 spec.toml
 
 .PHONY: all install netlist gds benches tables size check-predictions figures ladder-figure spec signoff test clean
 
@@ -70,10 +72,10 @@ LADDER_TABLES := $(LADDER_RUNS:%=$(BUILD)/ladder/%_$(LADDER_VDD)v/ladder_taps.cs
 ladder-figure: doc/figures/ladder_taps.png
 
 $(BUILD)/ladder/%_$(LADDER_VDD)v/ladder_taps.csv: $(DESIGN) $(BUILD)/netlist/trimladder.spice artrim/ladderbench.py \
-		artrim/models.py templates/ladder.sp.j2
+		artrim/taptable.py artrim/ngspice.py artrim/models.py templates/ladder.sp.j2
 	$(PYTHON) -m artrim ladder-bench --corner $* --vdd $(LADDER_VDD) --run $(@D)
 
-doc/figures/ladder_taps.png: $(LADDER_TABLES) artrim/figures.py
+doc/figures/ladder_taps.png: $(LADDER_TABLES) artrim/figures.py artrim/taptable.py
 	$(PYTHON) -m artrim figures $(foreach run,$(LADDER_RUNS),--ladder "$(run) $(LADDER_VDD) V=$(BUILD)/ladder/$(run)_$(LADDER_VDD)v/ladder_taps.csv")
 
 spec: $(INSTALLED)

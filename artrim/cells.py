@@ -4,26 +4,26 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from artrim import schematic, tomlfile
+from artrim import schematic, tomlfile, trimcode
 from artrim.layout import nfetrow, trimpair
 from artrim.layout.primitives import LayoutError
-from artrim.layout.tech import GRID
+from artrim.layout.tech import GRID_NM
 
 SIZES = Path("design/sizes.toml")
 
 # Smallest and largest sizes in nm that the kit's device generators draw. Each
 # res_xhigh_po model fixes its width, a longer resistor is pieces in series, and a
 # larger MIM capacitor is an array.
-RESISTOR_LENGTH = (500, 100000)
-LIMITS = {
-    "nfet_01v8": {"width_um": (420, None), "length_um": (150, None)},
-    "pfet_01v8": {"width_um": (420, None), "length_um": (150, None)},
-    "res_xhigh_po_0p35": {"width_um": (350, 350), "length_um": RESISTOR_LENGTH},
-    "res_xhigh_po_0p69": {"width_um": (690, 690), "length_um": RESISTOR_LENGTH},
-    "res_xhigh_po_1p41": {"width_um": (1410, 1410), "length_um": RESISTOR_LENGTH},
-    "res_xhigh_po_2p85": {"width_um": (2850, 2850), "length_um": RESISTOR_LENGTH},
-    "res_xhigh_po_5p73": {"width_um": (5730, 5730), "length_um": RESISTOR_LENGTH},
-    "cap_mim_m3_1": {"width_um": (2000, 30000), "length_um": (2000, 30000)},
+RESISTOR_LENGTH_NM = (500, 100000)
+LIMITS_NM = {
+    "nfet_01v8": {"width": (420, None), "length": (150, None)},
+    "pfet_01v8": {"width": (420, None), "length": (150, None)},
+    "res_xhigh_po_0p35": {"width": (350, 350), "length": RESISTOR_LENGTH_NM},
+    "res_xhigh_po_0p69": {"width": (690, 690), "length": RESISTOR_LENGTH_NM},
+    "res_xhigh_po_1p41": {"width": (1410, 1410), "length": RESISTOR_LENGTH_NM},
+    "res_xhigh_po_2p85": {"width": (2850, 2850), "length": RESISTOR_LENGTH_NM},
+    "res_xhigh_po_5p73": {"width": (5730, 5730), "length": RESISTOR_LENGTH_NM},
+    "cap_mim_m3_1": {"width": (2000, 30000), "length": (2000, 30000)},
 }
 KINDS = {
     "device": ("nfet_01v8", "pfet_01v8"),
@@ -60,12 +60,9 @@ BUFCORE_DEVICES = (
 BUFCORE_PAIR = {"G_A": "INN", "G_B": "INP", "D_A": "FOLDA", "D_B": "FOLDB", "S": "TAIL",
                 "BODYA": "TRIM", "BODYB": "TRIMREF", "VSS": "VSS"}
 
-CODE_BITS = 12
-TRIMLADDER_PORTS = ("VDD", "VSS", "S", "IBIAS", *(f"CODE[{bit}]" for bit in reversed(range(CODE_BITS))),
+TRIMLADDER_PORTS = ("VDD", "VSS", "S", "IBIAS", *(f"CODE[{bit}]" for bit in reversed(range(trimcode.CODE_BITS))),
                     "TRIM", "TRIMREF")
-LADDER_BITS = (4, 4, 4)
-REFERENCE_TAP = 8
-RESISTORS = tuple(model for model in LIMITS if model.startswith("res_xhigh_po_"))
+RESISTORS = tuple(model for model in LIMITS_NM if model.startswith("res_xhigh_po_"))
 
 # name: model of each size in [ladder.device]
 LADDER_DEVICES = {
@@ -91,13 +88,15 @@ LADDER_STRINGS = {
 }
 
 # stage and its lowest code bit; tree output, stage, and the string points of taps k + offset
-LADDER_STAGES = (("COARSE", 8), ("FINE", 4), ("FINER", 0))
+LADDER_STAGES = tuple((stage.upper(), trimcode.STAGE_BITS * (len(trimcode.STAGES) - 1 - place))
+                      for place, stage in enumerate(trimcode.STAGES))
 LADDER_TREES = (("CLOW", "COARSE", "CL", 0), ("CHIGH", "COARSE", "CU", 1), ("FLOW", "FINE", "FL", 0),
                 ("FHIGH", "FINE", "FU", 1), ("TRIM", "FINER", "T", 0))
 
 # the string points that are nets of their own name elsewhere
-LADDER_NETS = {f"CL{REFERENCE_TAP}": "TRIMREF", "CU16": "TOP", "FL0": "CLOW", "FU16": "CHIGH", "T0": "FLOW",
-               "T15": "FHIGH"}
+TOP_TAP = trimcode.STAGE_CODES
+LADDER_NETS = {f"CL{trimcode.REFERENCE_TAP}": "TRIMREF", f"CU{TOP_TAP}": "TOP", "FL0": "CLOW", f"FU{TOP_TAP}": "CHIGH",
+               "T0": "FLOW", f"T{TOP_TAP - 1}": "FHIGH"}
 
 
 class CellError(Exception):
@@ -109,8 +108,8 @@ class Size:
     """A device's model, width of one finger and length in nm, and its fingers."""
 
     model: str
-    width: int
-    length: int
+    width_nm: int
+    length_nm: int
     fingers: int = 1
 
 
@@ -119,8 +118,8 @@ class Segment:
     """Equal resistor pieces in series: the model, the width and length in nm of one piece, and the pieces."""
 
     model: str
-    width: int
-    length: int
+    width_nm: int
+    length_nm: int
     pieces: int
 
 
@@ -160,16 +159,17 @@ def microns(nanometres):
 
 
 def read_length(path, place, table, key, model, limit=None):
-    """A width or length in um as nm, on the grid and within the kit's limits, of limit where it is given."""
+    """A width or length in um as nm, on the grid and within the kit's limits of the key's dimension, or of limit
+    where it is given."""
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise CellError(f"{path}: [{place}] {key} is not a number: {value!r}")
     exact = value * 1000
     nanometres = round(exact)
-    if abs(exact - nanometres) > 1e-6 or nanometres % GRID:
-        raise CellError(f"{path}: [{place}] {key} = {value} is off the {GRID / 1000} um grid")
+    if abs(exact - nanometres) > 1e-6 or nanometres % GRID_NM:
+        raise CellError(f"{path}: [{place}] {key} = {value} is off the {GRID_NM / 1000} um grid")
 
-    least, most = LIMITS[model][limit or key]
+    least, most = LIMITS_NM[model][limit or key.removesuffix("_um")]
     if least == most and nanometres != least:
         raise CellError(f"{path}: [{place}] {key} = {value} is not {microns(least)} um, "
                         f"the only {key.removesuffix('_um')} of {model}")
@@ -241,13 +241,13 @@ def load_ladder(path):
 
     # code split and reference tap, the only ones drawn
     bits = ladder["bits"]
-    if not isinstance(bits, list) or [type(bit) for bit in bits] != [int] * len(bits) or tuple(bits) != LADDER_BITS:
-        raise CellError(f"{path}: [ladder] bits = {bits!r} is not {list(LADDER_BITS)}, the only split of the code "
+    if not isinstance(bits, list) or [type(bit) for bit in bits] != [int] * len(bits) or tuple(bits) != trimcode.BITS:
+        raise CellError(f"{path}: [ladder] bits = {bits!r} is not {list(trimcode.BITS)}, the only split of the code "
                         f"that trimladder draws")
     tap = ladder["reference_tap"]
-    if type(tap) is not int or tap != REFERENCE_TAP:
-        raise CellError(f"{path}: [ladder] reference_tap = {tap!r} is not {REFERENCE_TAP}, the coarse tap that "
-                        f"trimladder draws as TRIMREF")
+    if type(tap) is not int or tap != trimcode.REFERENCE_TAP:
+        raise CellError(f"{path}: [ladder] reference_tap = {tap!r} is not {trimcode.REFERENCE_TAP}, the coarse tap "
+                        f"that trimladder draws as TRIMREF")
 
     # devices
     devices = {}
@@ -268,7 +268,7 @@ def load_ladder(path):
         check_keys(path, place, table, ("model", "width_um", *(key for keys in segments.values() for key in keys)))
         model = read_model(path, place, table, RESISTORS)
         width = read_length(path, place, table, "width_um", model)
-        strings[name] = {segment: Segment(model, width, read_length(path, place, table, length, model, "length_um"),
+        strings[name] = {segment: Segment(model, width, read_length(path, place, table, length, model, "length"),
                                           read_count(path, place, table, pieces))
                          for segment, (length, pieces) in segments.items()}
     return Ladder(str(path), devices, strings)
@@ -292,14 +292,14 @@ def load_sizes(path):
     pair = None
     if "pair" in data:
         size = read_size(path, "pair", data["pair"], ("pfet_01v8",), ("width_um", "length_um", "fingers"))
-        pair = trimpair.PairSize(width=size.width, length=size.length, fingers=size.fingers)
+        pair = trimpair.PairSize(width_nm=size.width_nm, length_nm=size.length_nm, fingers=size.fingers)
         try:
             pair.check()
         except LayoutError as error:
             raise CellError(f"{path}: [pair] {error}") from None
-        least = LIMITS["pfet_01v8"]["width_um"][0]
-        if pair.finger_width < least:
-            raise CellError(f"{path}: [pair] fingers of {microns(pair.finger_width)} um are below the kit's "
+        least = LIMITS_NM["pfet_01v8"]["width"][0]
+        if pair.finger_width_nm < least:
+            raise CellError(f"{path}: [pair] fingers of {microns(pair.finger_width_nm)} um are below the kit's "
                             f"minimum of {microns(least)} um for pfet_01v8")
     return Sizes(str(path), entries, pair)
 
@@ -317,19 +317,19 @@ def trimpair_context(size):
     size.check()
     groups = trimpair.ORDER.count("A")
     devices = [device(f"M{side}", "pfet_01v8", f"G_{side}", f"D_{side}", "S", f"BODY{side}",
-                      size.finger_width, size.length, size.fingers) for side in "AB"]
+                      size.finger_width_nm, size.length_nm, size.fingers) for side in "AB"]
     devices += [device(f"MDUMMY{side}", "pfet_01v8", "S", "S", "S", f"BODY{side}",
-                       size.finger_width, size.length, 2 * groups) for side in "AB"]
-    return {"ports": trimpair.PORTS, "devices": devices, "width": microns(size.width),
-            "length": microns(size.length), "fingers": size.fingers}
+                       size.finger_width_nm, size.length_nm, 2 * groups) for side in "AB"]
+    return {"ports": trimpair.PORTS, "devices": devices, "width": microns(size.width_nm),
+            "length": microns(size.length_nm), "fingers": size.fingers}
 
 
 def nfetrow_context(size):
     size.check()
-    devices = [device("M", "nfet_01v8", "G", "D", "S", "VSS", size.finger_width, size.length, size.fingers),
-               device("MDUMMY", "nfet_01v8", "S", "S", "S", "VSS", size.finger_width, size.length, 2)]
-    return {"ports": nfetrow.PORTS, "devices": devices, "width": microns(size.width),
-            "length": microns(size.length), "fingers": size.fingers}
+    devices = [device("M", "nfet_01v8", "G", "D", "S", "VSS", size.finger_width_nm, size.length_nm, size.fingers),
+               device("MDUMMY", "nfet_01v8", "S", "S", "S", "VSS", size.finger_width_nm, size.length_nm, 2)]
+    return {"ports": nfetrow.PORTS, "devices": devices, "width": microns(size.width_nm),
+            "length": microns(size.length_nm), "fingers": size.fingers}
 
 
 def bufcore_context(path):
@@ -341,16 +341,16 @@ def bufcore_context(path):
     devices = []
     for name, model, drain, gate, source, body in BUFCORE_DEVICES:
         size = design.find("device", name, model)
-        devices.append(device(name, model, gate, drain, source, body, size.width, size.length, size.fingers))
+        devices.append(device(name, model, gate, drain, source, body, size.width_nm, size.length_nm, size.fingers))
     resistor = design.find("resistor", "RZERO", "res_xhigh_po_0p35")
     capacitor = design.find("capacitor", "CMILLER", "cap_mim_m3_1")
     return {
         "ports": BUFCORE_PORTS,
         "devices": devices,
         "resistors": [{"name": "RZERO", "model": resistor.model, "ends": ("FIRST", "COMP"), "body": "VSS",
-                       "length": microns(resistor.length)}],
+                       "length": microns(resistor.length_nm)}],
         "capacitors": [{"name": "CMILLER", "model": capacitor.model, "top": "COMP", "bottom": "OUT",
-                        "width": microns(capacitor.width), "length": microns(capacitor.length)}],
+                        "width": microns(capacitor.width_nm), "length": microns(capacitor.length_nm)}],
         "instances": [{"name": "XPAIR", "cell": "trimpair",
                        "pins": [(port, BUFCORE_PAIR[port]) for port in trimpair.PORTS]}],
         "source": design.path,
@@ -358,7 +358,7 @@ def bufcore_context(path):
 
 
 def sized_device(name, model, gate, drain, source, body, size):
-    return device(name, model, gate, drain, source, body, size.width, size.length, size.fingers)
+    return device(name, model, gate, drain, source, body, size.width_nm, size.length_nm, size.fingers)
 
 
 def ladder_net(point):
@@ -367,7 +367,7 @@ def ladder_net(point):
 
 def resistor(name, segment, low, high):
     return {"name": name, "model": segment.model, "ends": (low, high), "body": "VSS",
-            "length": microns(segment.length)}
+            "length": microns(segment.length_nm)}
 
 
 def segment_pieces(low, high, segment):
@@ -380,9 +380,9 @@ def segment_pieces(low, high, segment):
 def split_string(lower, upper, step, overlap):
     """Taps 0 to 16, each split into a lower and an upper point by an overlap segment, steps between."""
     pieces = []
-    for tap in range(17):
+    for tap in range(TOP_TAP + 1):
         pieces += segment_pieces(f"{lower}{tap}", f"{upper}{tap}", overlap)
-        if tap < 16:
+        if tap < TOP_TAP:
             pieces += segment_pieces(f"{upper}{tap}", f"{lower}{tap + 1}", step)
     return pieces
 
@@ -437,7 +437,7 @@ def predecoders(stage, low_bit, sizes):
 def tree(output, stage, string, offset, sizes):
     """Tap k of the string to a group net through a switch on the tap select line, then a group switch."""
     devices = []
-    for tap in range(16):
+    for tap in range(trimcode.STAGE_CODES):
         devices.append(sized_device(f"M{output}_TAP{tap}", "pfet_01v8", f"{stage}_LO_N{tap % 4}",
                                     f"{output}_G{tap // 4}", ladder_net(f"{string}{tap + offset}"), "VDD",
                                     sizes[f"M{stage}1"]))

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from artrim import benches, cells, design, figures, ladder, ladderbench, lookup, predictions, sizing, spec, tables
+from artrim import benches, block, cells, design, figures, ladderbench, lookup, predictions, sizing, spec, tables
 from artrim.layout.primitives import LayoutError
 from artrim.layout.tech import TechError
 from artrim.layout.trimpair import PairSize
@@ -19,7 +19,7 @@ def parse_pair(text):
     """W/L/fingers of the input pair in um, for example 40/1/4."""
     try:
         width, length, fingers = text.split("/")
-        return PairSize(width=round(float(width) * 1000), length=round(float(length) * 1000),
+        return PairSize(width_nm=round(float(width) * 1000), length_nm=round(float(length) * 1000),
                         fingers=int(fingers))
     except ValueError:
         raise argparse.ArgumentTypeError(f"--pair takes W/L/fingers in um, such as 40/1/4, not {text}")
@@ -131,7 +131,7 @@ def check_tables(specification, folder):
 
 def run_sizing(specification, folder, output, build):
     started = time.monotonic()
-    sized, evaluation, result, trimladder, characterised = ladder.size_block(
+    sized, evaluation, result, trimladder, characterised = block.size_block(
         specification, folder, Path(build) / "ladder_devices", report=lambda line: print(line, flush=True))
     for path in design.write(output, sized, evaluation, result, specification, trimladder, characterised):
         print(f"size: wrote {path}")

@@ -2,8 +2,7 @@
 
 from pathlib import Path
 
-from artrim import ladder as ladders
-from artrim import sizing
+from artrim import amplifier, block, ladderdevices, resistor, sizing, trimcode
 
 GENERATOR = "artrim size"
 DIGITS = 5
@@ -47,28 +46,30 @@ def device_table(name, model, width, length, fingers=1):
 
 
 def string_table(name, stage):
-    return table(name, {"model": ladders.model_of(stage.step.width), "width_um": stage.step.width,
+    return table(name, {"model": resistor.model_of(stage.step.width), "width_um": stage.step.width,
                         "step_length_um": stage.step.length, "step_pieces": stage.step.pieces,
                         "overlap_length_um": stage.overlap.length, "overlap_pieces": stage.overlap.pieces})
 
 
 def ladder_sizes(ladder):
     """The [ladder] tables: bits, devices and strings."""
-    blocks = [table("ladder", {"bits": [ladders.BITS[0], ladders.BITS[1], ladders.BITS[2]],
-                               "reference_tap": ladders.REFERENCE_TAP})]
-    blocks.append(device_table("ladder.device.MTRIMSOURCE", "pfet_01v8", ladder.source_width, ladders.SOURCE_LENGTH))
+    blocks = [table("ladder", {"bits": list(trimcode.BITS),
+                               "reference_tap": trimcode.REFERENCE_TAP})]
+    blocks.append(device_table("ladder.device.MTRIMSOURCE", "pfet_01v8", ladder.source_width,
+                               ladderdevices.SOURCE_LENGTH_UM))
     for stage, width in (("COARSE", ladder.switch_width), ("FINE", ladder.switch_width),
-                         ("FINER", ladders.FINER_SWITCH_WIDTH)):
+                         ("FINER", ladderdevices.FINER_SWITCH_WIDTH_UM)):
         for level in (1, 2):
-            blocks.append(device_table(f"ladder.device.M{stage}{level}", "pfet_01v8", width, ladders.SWITCH_LENGTH))
-    for name, (model, width) in ladders.LOGIC.items():
-        blocks.append(device_table(f"ladder.device.{name}", model, width, ladders.LOGIC_LENGTH))
-    blocks.append(table("ladder.string.bottom", {"model": ladders.model_of(ladder.bottom.width),
+            blocks.append(device_table(f"ladder.device.M{stage}{level}", "pfet_01v8", width,
+                                       ladderdevices.SWITCH_LENGTH_UM))
+    for name, (model, width) in ladderdevices.LOGIC.items():
+        blocks.append(device_table(f"ladder.device.{name}", model, width, ladderdevices.LOGIC_LENGTH_UM))
+    blocks.append(table("ladder.string.bottom", {"model": resistor.model_of(ladder.bottom.width),
                                                  "width_um": ladder.bottom.width, "length_um": ladder.bottom.length,
                                                  "pieces": ladder.bottom.pieces}))
     blocks.append(string_table("ladder.string.coarse", ladder.coarse))
     blocks.append(string_table("ladder.string.fine", ladder.fine))
-    blocks.append(table("ladder.string.finer", {"model": ladders.model_of(ladder.finer.width),
+    blocks.append(table("ladder.string.finer", {"model": resistor.model_of(ladder.finer.width),
                                                 "width_um": ladder.finer.width, "step_length_um": ladder.finer.length,
                                                 "step_pieces": ladder.finer.pieces}))
     return blocks
@@ -83,7 +84,7 @@ def sizes_text(design, evaluation, specification, ladder, current):
                                                "length_um": size.length, "fingers": int(size.fingers)}))
     pair = design.device("MA")
     blocks.append(table("pair", {"width_um": pair.total, "length_um": pair.length, "fingers": int(pair.fingers)}))
-    blocks.append(table("resistor.RZERO", {"model": "res_xhigh_po_0p35", "width_um": sizing.RESISTOR_WIDTH,
+    blocks.append(table("resistor.RZERO", {"model": "res_xhigh_po_0p35", "width_um": amplifier.RESISTOR_WIDTH_UM,
                                            "length_um": design.resistor_length}))
     blocks.append(table("capacitor.CMILLER", {"model": "cap_mim_m3_1", "width_um": design.capacitor_side,
                                               "length_um": design.capacitor_side}))
@@ -118,7 +119,7 @@ def predictions_text(design, evaluation, result, specification, ladder, characte
             "corner": corner, "vdd": vdd, "load": case, "read_v": read,
             "gain_db": figures["gain_db"], "ugf_hz": figures["ugf_hz"], "pm_deg": figures["pm_deg"],
             "gmb_gm": figures["gmb_gm"], "ugf_equation_hz": figures["ugf0_hz"],
-            "output_pole_hz": figures["output_pole_hz"], "first_stage_db": sizing.decibels(figures["gain1"]),
+            "output_pole_hz": figures["output_pole_hz"], "first_stage_db": amplifier.decibels(figures["gain1"]),
             "second_stage_gain": figures["gain2"], "tail_v": operating.nodes["TAIL"],
             "first_v": operating.nodes["FIRST"],
         }, array=True))
@@ -132,9 +133,9 @@ def predictions_text(design, evaluation, result, specification, ladder, characte
         change = ladder.change.get((corner, vdd))
         extra = {} if change is None else {"trim_current_change_pct": change * 100}
         blocks.append(table("drift", {"corner": corner, "vdd": vdd, **entry, **extra}, array=True))
-    decoder = ladders.decoder_current(characterised)
+    decoder = block.decoder_current(characterised)
     for (corner, read), value in evaluation.quiescent.items():
-        parts = sizing.branches(evaluation.supply[(corner, read)], specification.bias_current)
+        parts = amplifier.branches(evaluation.supply[(corner, read)], specification.bias_current)
         blocks.append(table("current", {"corner": corner, "read_v": read, "iq_ua": (value + decoder[corner]) * 1e6,
                                         **{f"{name}_ua": part * 1e6 for name, part in parts.items()},
                                         "decoder_ua": decoder[corner] * 1e6}, array=True))
@@ -186,7 +187,7 @@ def write(folder, design, evaluation, result, specification, ladder, characteris
     folder.mkdir(parents=True, exist_ok=True)
     sizes = folder / "sizes.toml"
     predictions = folder / "predictions.toml"
-    current = ladders.nominal_current(ladder, characterised, specification, evaluation)
+    current = block.nominal_current(ladder, characterised, specification, evaluation)
     sizes.write_text(sizes_text(design, evaluation, specification, ladder.ladder, current))
     predictions.write_text(predictions_text(design, evaluation, result, specification, ladder, characterised,
                                             current))

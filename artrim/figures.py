@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 import numpy as np
 
-from artrim import ladderfigures, lookup, tables
+from artrim import lookup, tables, taptable, trimcode
 
 # Trimmed device bias of the figure
 FIGURE_BODY = 0.06  # V of reverse body bias, inside the trim's range
@@ -19,35 +19,35 @@ CURRENT_FLOOR = 1e-11  # A/um, the left edge of the gm/ID plot
 def pfet_figure(specification, folder, path):
     """gm/ID against ID/W, and gmb/gm against reverse body bias, of pfet_01v8 at every corner."""
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(10, 4), layout="constrained")
-    density = tables.TRIM_CURRENT / tables.TRIM_WIDTH
+    density = tables.TRIM_CURRENT_A / tables.TRIM_WIDTH_UM
     for corner in specification.corners:
         table = lookup.load(folder, "pfet_01v8", corner.name, specification)
         gate = table.axes["VGS"]
-        bias = {"L": tables.TRIM_LENGTH, "VDS": tables.TRIM_DRAIN, "VSB": FIGURE_BODY}
+        bias = {"L": tables.TRIM_LENGTH_UM, "VDS": tables.TRIM_DRAIN, "VSB": FIGURE_BODY}
         current = table.look_up("ID_W", VGS=gate, **bias)
         ratio = table.look_up("GM_ID", VGS=gate, **bias)
         shown = current >= CURRENT_FLOOR
         left.semilogx(current[shown], ratio[shown], label=corner.name)
 
         bodies = table.axes["VSB"]
-        body_effect = table.look_up("GMB_GM", ID_W=density, L=tables.TRIM_LENGTH, VDS=tables.TRIM_DRAIN,
+        body_effect = table.look_up("GMB_GM", ID_W=density, L=tables.TRIM_LENGTH_UM, VDS=tables.TRIM_DRAIN,
                                     VSB=bodies)
         right.plot(bodies * 1000, body_effect, marker="o", markersize=3, label=corner.name)
 
     # trim bias marks
-    left.axvline(density, color="grey", linestyle=":", label=f"{tables.TRIM_CURRENT * 1e6:g} uA in "
-                 f"{tables.TRIM_WIDTH:g}/{tables.TRIM_LENGTH:g}")
+    left.axvline(density, color="grey", linestyle=":", label=f"{tables.TRIM_CURRENT_A * 1e6:g} uA in "
+                 f"{tables.TRIM_WIDTH_UM:g}/{tables.TRIM_LENGTH_UM:g}")
     low, high = tables.TRIM_BODIES[0] * 1000, tables.TRIM_BODIES[-1] * 1000
     right.axvspan(low, high, color="grey", alpha=0.15, label="trim range")
 
     left.set_xlabel("ID/W (A/um)")
     left.set_ylabel("gm/ID (1/V)")
-    left.set_title(f"pfet_01v8, L {tables.TRIM_LENGTH:g} um, VSD {tables.TRIM_DRAIN:g} V, "
+    left.set_title(f"pfet_01v8, L {tables.TRIM_LENGTH_UM:g} um, VSD {tables.TRIM_DRAIN:g} V, "
                    f"VBS {FIGURE_BODY * 1000:g} mV")
     right.set_xlabel("reverse body bias VBS (mV)")
     right.set_ylabel("gmb/gm")
-    right.set_title(f"pfet_01v8 at {tables.TRIM_CURRENT * 1e6:g} uA in "
-                    f"{tables.TRIM_WIDTH:g}/{tables.TRIM_LENGTH:g}, VSD {tables.TRIM_DRAIN:g} V")
+    right.set_title(f"pfet_01v8 at {tables.TRIM_CURRENT_A * 1e6:g} uA in "
+                    f"{tables.TRIM_WIDTH_UM:g}/{tables.TRIM_LENGTH_UM:g}, VSD {tables.TRIM_DRAIN:g} V")
     for axes in (left, right):
         axes.grid(True, which="both", alpha=0.3)
         axes.legend(fontsize="small")
@@ -70,9 +70,9 @@ def ladder_figure(sources, path):
               ("fine", "Fine code at coarse code 8, finer code at 0", "mV", 1e-3),
               ("finer", "Finer code at coarse code 8 and fine code 8", "uV", 1.0))
     figure, panels = pyplot.subplots(1, len(stages), figsize=(13, 4), layout="constrained")
-    codes = np.arange(ladderfigures.STAGE_CODES)
+    codes = np.arange(trimcode.STAGE_CODES)
     for label, source in sources.items():
-        table = ladderfigures.read_taps(source)
+        table = taptable.read_taps(source)
         for level, read_mv in enumerate(table.read_levels_mv):
             taps = table.tap_uv[level]
             traces = (taps[:, 0, 0], taps[8, :, 0], taps[8, 8, :])

@@ -1,49 +1,26 @@
 """Trim ladder sizing."""
 
 import math
-import os
-import re
-import shutil
-import subprocess
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
-from dataclasses import dataclass, field
-from pathlib import Path
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
 
 import numpy as np
 
-from artrim import cells, models, schematic, sizing
+from artrim import cells, ngspice, resistor, sizing, trimcode
+from artrim.ladderdevices import (FINER_SWITCH_WIDTH_UM, LEAK_TEMPERATURES, SOURCE_WIDTHS_UM, SWITCH_WIDTHS_UM,
+                                  TAP_VOLTAGES, TOP_VOLTAGES, LadderError)
 
-# stages
-BITS = (4, 4, 4)  # coarse, fine, finer
-TAPS = 16
+TAPS = trimcode.STAGE_CODES
 FINER_SEGMENTS = TAPS - 1  # the finer string has a tap at both ends
-REFERENCE_TAP = 8  # TRIMREF is the lower point of this coarse tap
 
-# devices
-SOURCE_LENGTH = 8.0  # um, a long narrow pfet gives tens of nA from the 1 uA reference
-SOURCE_WIDTHS = (1.0, 2.0, 3.0, 4.0)  # um
-SWITCH_LENGTH = 0.15  # um
-SWITCH_WIDTHS = (1.0, 2.0, 4.0)  # um, switches of the coarse and fine trees, which carry the string currents
-FINER_SWITCH_WIDTH = 1.0  # um, the finer tree carries only leakage
-LOGIC = {"MNANDP": ("pfet_01v8", 0.84), "MNANDN": ("nfet_01v8", 0.84), "MINVP": ("pfet_01v8", 0.84),
-         "MINVN": ("nfet_01v8", 0.42)}
-LOGIC_LENGTH = 0.15  # um
-
-# res_xhigh_po: R = Rsh (L - dL) / Weff Ftemp + 2 Rhead Fhead, from the kit's model
-RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # um, one model each
-SHORTENING = 0.0592  # um
-SHEET = {"low": 1700.0, "nominal": 2000.0, "high": 2300.0}  # Ohm/sq
-HEAD_FACTOR = {"low": 0.875, "nominal": 1.0, "high": 1.125}
-BODY_MISMATCH = 0.0464  # relative, times 1/sqrt(W L) in um
-HEAD_MISMATCH = 0.063  # relative, times 1/sqrt(W) in um
-TEMPERATURE_NOMINAL = 25.0  # C, the resistor model's tnom
-HEAD_TEMPERATURE = (-4.3e-4, -1.3e-5)
-# The longest piece that the kit draws. Every piece costs the ladder bench time at each of its 8192 operating
+# The longest piece that the kit draws. Every piece costs the ladder testbench time at each of its operating
 # points, so segments use as few as they can.
-PIECE_LONGEST = cells.LIMITS["res_xhigh_po_0p35"]["length_um"][1] / 1000  # um
+PIECE_LONGEST_UM = cells.LIMITS_NM["res_xhigh_po_0p35"]["length"][1] / 1000
+
+
 # The kit's res_xhigh_po model turns its resistance negative above about 5 V across a 0.5 um piece, and ngspice's
 # Newton steps then find false solutions with volts across the string; a piece of 2 um needs some 15 V.
-PIECE_SHORTEST = 2.0  # um
+PIECE_SHORTEST_UM = 2.0
 
 # design rules
 SWITCH_RATIO = 100.0  # lower string over its four series switches at their weakest
@@ -58,67 +35,10 @@ CHANGE_LIMIT = 0.012  # I_L change between the read levels
 LEAK_RATIO = 100.0  # finer-string current over the junction leakage on TRIM at 27 C
 RATIO_DRIFT = 0.01  # relative change of overlap over step between the resistor corners
 SPAN_MARGIN = 1.03  # the coarse string is drawn this much above the span it must give
-
-# characterisation
-TAP_VOLTAGES = tuple(round(0.9 + 0.02 * index, 3) for index in range(36))  # V, 0.9 to 1.6, below every supply
-TOP_VOLTAGES = tuple(round(0.9 + 0.01 * index, 3) for index in range(71))  # V, 0.9 to 1.6
 SOURCE_HEADROOM = 0.1  # V, least drain-source voltage of the trim-current source
-LEAK_TEMPERATURES = (27.0, 125.0)
-LEAK_TAP = 1.0  # V, the lowest tap, where the junctions see the most reverse bias
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class LadderError(sizing.SizingError):
-    """No ladder meets the constraints, or its devices could not be characterised."""
-
-
-# Resistors
-
-def model_of(width):
-    return f"res_xhigh_po_{width:.2f}".replace(".", "p")
-
-
-def effective_width(width):
-    """Weff of the kit's model, with its current-crowding term below 0.69 um."""
-    return width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
-
-
-def head_resistance(width):
-    return 188.2 / (effective_width(width) + 1.41)
-
-
-def body_temperature_factor(sheet, temperature):
-    rise = temperature - TEMPERATURE_NOMINAL
-    return 1 + (-1.47e-3 - 5e-7 * sheet) * rise + 2.7e-6 * rise ** 2
-
-
-def head_temperature_factor(temperature):
-    rise = temperature - TEMPERATURE_NOMINAL
-    return 1 + HEAD_TEMPERATURE[0] * rise + HEAD_TEMPERATURE[1] * rise ** 2
-
-
-def piece_resistance(width, length, corner="nominal", temperature=27.0):
-    sheet = SHEET[corner]
-    body = sheet * (length - SHORTENING) / effective_width(width) * body_temperature_factor(sheet, temperature)
-    head = 2 * head_resistance(width) * HEAD_FACTOR[corner] * head_temperature_factor(temperature)
-    return body + head
-
-
-def piece_length(width, resistance):
-    """Drawn length of a piece of a resistance at the nominal corner and 27 C."""
-    sheet = SHEET["nominal"]
-    head = 2 * head_resistance(width) * head_temperature_factor(27.0)
-    return (resistance - head) * effective_width(width) / (sheet * body_temperature_factor(sheet, 27.0)) + SHORTENING
-
-
-def piece_sigma(width, length):
-    """Relative sigma of one piece from the kit's body and head mismatch coefficients."""
-    body = SHEET["nominal"] * (length - SHORTENING) / effective_width(width)
-    head = 2 * head_resistance(width)
-    body_sigma = BODY_MISMATCH / math.sqrt(width * length) * body
-    head_sigma = HEAD_MISMATCH / math.sqrt(width) * head
-    return math.hypot(body_sigma, head_sigma) / (body + head)
-
+# Design
 
 @dataclass(frozen=True)
 class Segment:
@@ -129,11 +49,11 @@ class Segment:
     pieces: int
 
     def resistance(self, corner="nominal", temperature=27.0):
-        return self.pieces * piece_resistance(self.width, self.length, corner, temperature)
+        return self.pieces * resistor.piece_resistance(self.width, self.length, corner, temperature)
 
     @property
     def sigma(self):
-        return piece_sigma(self.width, self.length) / math.sqrt(self.pieces)
+        return resistor.piece_sigma(self.width, self.length) / math.sqrt(self.pieces)
 
     @property
     def area(self):
@@ -141,144 +61,16 @@ class Segment:
 
 
 def segment_for(width, resistance):
-    """The fewest pieces of at most PIECE_LONGEST for a resistance, each on the grid."""
-    total = piece_length(width, resistance)
-    pieces = max(1, math.ceil(total / PIECE_LONGEST - 1e-9))
+    """The fewest pieces of at most PIECE_LONGEST_UM for a resistance, each on the grid."""
+    total = resistor.piece_length(width, resistance)
+    pieces = max(1, math.ceil(total / PIECE_LONGEST_UM - 1e-9))
     for _ in range(4):
-        length = piece_length(width, resistance / pieces)
-        if length <= PIECE_LONGEST:
+        length = resistor.piece_length(width, resistance / pieces)
+        if length <= PIECE_LONGEST_UM:
             break
         pieces += 1
     return Segment(width, sizing.snap(length), pieces)
 
-
-# Devices at each corner
-
-@dataclass
-class Devices:
-    """Tree switches, trim-current sources and junction leakage at one corner, from ngspice."""
-
-    corner: str
-    switch: dict = field(default_factory=dict)  # (vdd, width): resistance along TAP_VOLTAGES
-    source: dict = field(default_factory=dict)  # (vdd, width): current along TOP_VOLTAGES
-    leak: dict = field(default_factory=dict)  # temperature: {width: current, "pair": current}
-    logic: float = 0.0  # A, one inverter and one NAND2 in their worst input state
-
-    def switch_resistance(self, width, vdd, voltage):
-        values = self.switch[(round(vdd, 3), width)]
-        if not TAP_VOLTAGES[0] <= voltage <= TAP_VOLTAGES[-1]:
-            raise LadderError(f"{self.corner}: a switch at {voltage:.3f} V lies outside the characterised "
-                              f"{TAP_VOLTAGES[0]} V to {TAP_VOLTAGES[-1]} V")
-        return float(np.interp(voltage, TAP_VOLTAGES, values))
-
-    def source_current(self, width, vdd, top):
-        values = self.source[(round(vdd, 3), width)]
-        if not TOP_VOLTAGES[0] <= top <= TOP_VOLTAGES[-1]:
-            raise LadderError(f"{self.corner}: the top of the coarse string at {top:.3f} V lies outside the "
-                              f"characterised {TOP_VOLTAGES[0]} V to {TOP_VOLTAGES[-1]} V")
-        return float(np.interp(top, TOP_VOLTAGES, values))
-
-
-def junctions(width):
-    """Drain and source areas and perimeters of one finger, as the kit's xschem symbols write them."""
-    return (f"ad={width * 0.29:.6g} as={width * 0.29:.6g} pd={2 * (width + 0.29):.6g} "
-            f"ps={2 * (width + 0.29):.6g}")
-
-
-def device_context(specification, corner, design, nodes):
-    reference = design.device("MREF")
-    pair = design.device("MA")
-    widths = sorted(set(SWITCH_WIDTHS) | {FINER_SWITCH_WIDTH})
-    return {
-        "corner": corner.name, "models": models.model_cards(corner),
-        "supplies": (specification.supply_min, specification.supply_nominal, specification.supply_max),
-        "bias": f"{specification.bias_current:.6g}",
-        "reference": {"length": f"{reference.length:g}", "width": f"{reference.width:g}",
-                      "fingers": int(reference.fingers)},
-        "sources": [{"length": f"{SOURCE_LENGTH:g}", "width": f"{width:g}"} for width in SOURCE_WIDTHS],
-        "switches": [{"length": f"{SWITCH_LENGTH:g}", "width": f"{width:g}", "value": width,
-                      "junctions": junctions(width)} for width in widths],
-        "pair": {"length": f"{pair.length:g}", "width": f"{pair.width:g}", "fingers": int(pair.fingers),
-                 "source": f"{nodes['TAIL']:.4f}", "drain": f"{nodes['FOLD']:.4f}",
-                 "gate": f"{nodes['OUT']:.4f}", "junctions": junctions(pair.width), "body": f"{nodes['TAIL'] + sizing.TRIM_BOTTOM:.4f}"},
-        "logic": {name: {"length": f"{LOGIC_LENGTH:g}", "width": f"{width:g}"}
-                  for name, (_, width) in LOGIC.items()},
-        "taps": TAP_VOLTAGES, "tops": TOP_VOLTAGES, "temperatures": LEAK_TEMPERATURES, "leak_tap": LEAK_TAP,
-    }
-
-
-def parse_devices(corner, text, widths):
-    """The lines that the characterisation deck echoes, into Devices."""
-    devices = Devices(corner)
-    switches, sources = {}, {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) < 2 or words[0] != "ladder-devices" or words[1] not in ("switch", "source", "leak", "logic"):
-            continue
-        words = words[1:]
-        if not all(re.fullmatch(NUMBER, word) for word in words[1:]):
-            raise LadderError(f"{corner}: unreadable characterisation line: {line.strip()}")
-        values = [float(word) for word in words[1:]]
-        if words[0] == "switch" and len(values) == 2 + len(widths):
-            vdd, voltage = round(values[0], 3), values[1]
-            for width, current in zip(widths, values[2:]):
-                switches.setdefault((vdd, width), {})[voltage] = 1e-3 / abs(current) if current else math.inf
-        elif words[0] == "source" and len(values) == 2 + len(SOURCE_WIDTHS):
-            vdd, voltage = round(values[0], 3), values[1]
-            for width, current in zip(SOURCE_WIDTHS, values[2:]):
-                sources.setdefault((vdd, width), {})[voltage] = abs(current)
-        elif words[0] == "logic" and len(values) == 3:
-            devices.logic = max(devices.logic, abs(values[2]))
-        elif words[0] == "leak" and len(values) == 2 + len(widths):
-            leaks = {width: abs(current) for width, current in zip(widths, values[1:-1])}
-            leaks["pair"] = abs(values[-1])
-            devices.leak[values[0]] = leaks
-        else:
-            raise LadderError(f"{corner}: characterisation line with {len(values)} numbers: {line.strip()}")
-    for table, axis, target in ((switches, TAP_VOLTAGES, devices.switch), (sources, TOP_VOLTAGES, devices.source)):
-        for key, points in table.items():
-            if len(points) != len(axis):
-                raise LadderError(f"{corner}: {len(points)} of {len(axis)} characterisation points for {key}")
-            target[key] = np.array([points[voltage] for voltage in axis])
-    if not devices.switch or not devices.source or not devices.logic or set(devices.leak) != set(LEAK_TEMPERATURES):
-        raise LadderError(f"{corner}: the characterisation printed no switch, source or leakage lines")
-    return devices
-
-
-def characterise_corner(specification, corner, design, nodes, folder):
-    folder = Path(folder) / corner.name
-    folder.mkdir(parents=True, exist_ok=True)
-    context = device_context(specification, corner, design, nodes)
-    output = ""
-    for name, leakage in (("devices", False), ("leakage", True)):
-        deck = schematic.render("ladder_devices.sp.j2", {**context, "leakage": leakage}, folder / f"{name}.sp")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
-        (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "ladder-devices: done" not in result.stdout:
-            raise LadderError(f"{corner.name}: the characterisation of the ladder's devices failed "
-                              f"(exit {result.returncode}); see {folder / f'{name}.log'}")
-        output += result.stdout
-    return parse_devices(corner.name, output, [switch["value"] for switch in context["switches"]])
-
-
-def sizing_jobs():
-    return max(1, len(os.sched_getaffinity(0)))
-
-
-def characterise(specification, design, nodes, folder, report=print):
-    """The ladder's devices at every corner, one ngspice run per corner side by side."""
-    if shutil.which("ngspice") is None:
-        raise LadderError("ngspice is not on PATH")
-    report(f"size: characterising the ladder's devices at {len(specification.corners)} corners")
-    with ThreadPoolExecutor(max_workers=min(len(specification.corners), sizing_jobs())) as pool:
-        futures = {corner.name: pool.submit(characterise_corner, specification, corner, design, nodes[corner.name],
-                                            folder)
-                   for corner in specification.corners}
-        return {name: future.result() for name, future in futures.items()}
-
-
-# Design
 
 @dataclass(frozen=True)
 class Stage:
@@ -405,7 +197,7 @@ class Network:
         return voltages
 
     def tap(self, voltages, code):
-        return voltages[self.finer(code[2])] - voltages[self.lower("coarse", REFERENCE_TAP)]
+        return voltages[self.finer(code[2])] - voltages[self.lower("coarse", trimcode.REFERENCE_TAP)]
 
 
 # Evaluation
@@ -430,7 +222,7 @@ FINE_CODES = (0, 1, 14, 15)
 
 def conditions(specification, evaluation):
     """Every corner, supply of the rows and read level, with S and gmb/gm from the amplifier."""
-    hrs = min(specification.load_cases.values(), key=lambda case: 1 / case.resistance).name
+    hrs = specification.all_hrs.name
     result = []
     supplies = (specification.supply_min, specification.supply_max)
     for corner in specification.corners:
@@ -544,61 +336,76 @@ def leakage(devices, ladder, temperature):
     """Junctions on TRIM and on the finer tree's selected group net, and the trimmed device's."""
     leaks = devices.leak[temperature]
     junctions = 4 + 5  # four level-2 drains on TRIM, and four level-1 drains and a source on the group net
-    return junctions * leaks[FINER_SWITCH_WIDTH] + leaks["pair"]
+    return junctions * leaks[FINER_SWITCH_WIDTH_UM] + leaks["pair"]
 
 
 def evaluate(ladder, characterised, specification, points, span):
     """Every constraint of a ladder at every corner, supply and read level."""
-    constraint = sizing.Constraint
-    constraints, figures, leak, change = [], {}, {}, {}
-    networks = {}
-    half = span / 2
+    constraints, figures, networks = [], {}, {}
     for condition in points:
         corner = specification.corner(condition.corner)
         if corner.res not in networks:
             networks[corner.res] = Network(ladder, corner.res, corner.temp)
-        devices = characterised[condition.corner]
-        result = measure(ladder, networks[corner.res], devices, condition, span)
+        result = measure(ladder, networks[corner.res], characterised[condition.corner], condition, span)
         figures[condition.label] = (condition, result)
-        where = condition.label
-        sigma = {name: math.hypot(stage.overlap.sigma, stage.step.sigma)
-                 for name, stage in (("coarse", ladder.coarse), ("fine", ladder.fine))}
+        constraints += condition_constraints(ladder, networks[corner.res], corner, condition, result, span)
+    change_constraints, change = current_change(specification, figures)
+    leak_constraints, leak = finer_leakage(ladder, characterised, specification, figures)
+    constraints += change_constraints + leak_constraints + ratio_drift(ladder) + drawable_pieces(ladder)
+    sigmas = {name: {"overlap": stage.overlap.sigma, "step": stage.step.sigma}
+              for name, stage in (("coarse", ladder.coarse), ("fine", ladder.fine))}
+    return Evaluation(ladder=ladder, figures=figures, constraints=constraints, leak=leak, change=change,
+                      sigma=sigmas)
 
-        # cover with the loading, the switches and 4 sigma of mismatch
-        for name, stage in (("coarse", ladder.coarse), ("fine", ladder.fine)):
-            least, largest = result.cover[name]
-            share = stage.overlap.resistance() / (stage.step.resistance() + 2 * stage.overlap.resistance())
-            mismatched = least * (1 - SIGMAS * share * sigma[name])
-            constraints.append(constraint(f"{name} cover at 4 sigma", where, mismatched * 100, COVER_LEAST * 100,
-                                          "min", 1.0, "%"))
-            constraints.append(constraint(f"{name} cover", where, largest * 100, COVER_MOST * 100, "max", 1.0, "%"))
 
-        # coarse-boundary jump, nominal and with 4 sigma of overlap mismatch
-        overlap = ladder.coarse.overlap.resistance(corner.res) * result.current * abs(condition.gmb_gm)
-        constraints.append(constraint("boundary jump", where, result.jump_input * 1e6, JUMP_LIMIT * 1e6, "max",
-                                      10.0, "uV"))
-        constraints.append(constraint("boundary jump at 4 sigma", where,
-                                      (result.jump_input + SIGMAS * overlap * ladder.coarse.overlap.sigma) * 1e6,
-                                      STEP_LIMIT * 1e6, "max", 10.0, "uV"))
+def condition_constraints(ladder, network, corner, condition, result, span):
+    """Cover, boundary jump, headroom, span, switches and step at one condition."""
+    constraint = sizing.Constraint
+    constraints = []
+    where = condition.label
+    sigma = {name: math.hypot(stage.overlap.sigma, stage.step.sigma)
+             for name, stage in (("coarse", ladder.coarse), ("fine", ladder.fine))}
 
-        # trim-current source below the top of the string
-        constraints.append(constraint("headroom of the trim source", where, (condition.vdd - result.top) * 1e3,
-                                      SOURCE_HEADROOM * 1e3, "min", 10.0, "mV"))
+    # cover with the loading, the switches and 4 sigma of mismatch
+    for name, stage in (("coarse", ladder.coarse), ("fine", ladder.fine)):
+        least, largest = result.cover[name]
+        share = stage.overlap.resistance() / (stage.step.resistance() + 2 * stage.overlap.resistance())
+        mismatched = least * (1 - SIGMAS * share * sigma[name])
+        constraints.append(constraint(f"{name} cover at 4 sigma", where, mismatched * 100, COVER_LEAST * 100,
+                                      "min", 1.0, "%"))
+        constraints.append(constraint(f"{name} cover", where, largest * 100, COVER_MOST * 100, "max", 1.0, "%"))
 
-        # span each way from the reference tap
-        constraints.append(constraint("trim span", where, min(result.span_up, result.span_down) * 1e3, half * 1e3,
-                                      "min", 1.0, "mV"))
+    # coarse-boundary jump, nominal and with 4 sigma of overlap mismatch
+    overlap = ladder.coarse.overlap.resistance(corner.res) * result.current * abs(condition.gmb_gm)
+    constraints.append(constraint("boundary jump", where, result.jump_input * 1e6, JUMP_LIMIT * 1e6, "max",
+                                  10.0, "uV"))
+    constraints.append(constraint("boundary jump at 4 sigma", where,
+                                  (result.jump_input + SIGMAS * overlap * ladder.coarse.overlap.sigma) * 1e6,
+                                  STEP_LIMIT * 1e6, "max", 10.0, "uV"))
 
-        # lower strings over their four switches
-        fine_string = TAPS * (networks[corner.res].values["fine_step"] + networks[corner.res].values["fine_overlap"])
-        finer_string = FINER_SEGMENTS * networks[corner.res].values["finer"]
-        for name, string, switches in (("fine", fine_string, result.switch_worst["coarse"]),
-                                       ("finer", finer_string, result.switch_worst["fine"])):
-            constraints.append(constraint(f"{name} string over its switches", where, string / switches,
-                                          SWITCH_RATIO, "min", 10.0, ""))
-        constraints.append(constraint("monotonic step", where, result.step_least * 1e6, 0.0, "min", 1.0, "uV"))
+    # trim-current source below the top of the string
+    constraints.append(constraint("headroom of the trim source", where, (condition.vdd - result.top) * 1e3,
+                                  SOURCE_HEADROOM * 1e3, "min", 10.0, "mV"))
 
-    # trim current between the read levels
+    # span each way from the reference tap
+    constraints.append(constraint("trim span", where, min(result.span_up, result.span_down) * 1e3, span / 2 * 1e3,
+                                  "min", 1.0, "mV"))
+
+    # lower strings over their four switches
+    fine_string = TAPS * (network.values["fine_step"] + network.values["fine_overlap"])
+    finer_string = FINER_SEGMENTS * network.values["finer"]
+    for name, string, switches in (("fine", fine_string, result.switch_worst["coarse"]),
+                                   ("finer", finer_string, result.switch_worst["fine"])):
+        constraints.append(constraint(f"{name} string over its switches", where, string / switches,
+                                      SWITCH_RATIO, "min", 10.0, ""))
+    constraints.append(constraint("monotonic step", where, result.step_least * 1e6, 0.0, "min", 1.0, "uV"))
+    return constraints
+
+
+def current_change(specification, figures):
+    """Change of I_L between the read levels at every corner and both supplies, with its constraints."""
+    constraint = sizing.Constraint
+    constraints, change = [], {}
     lowest, highest = min(specification.read_levels), max(specification.read_levels)
     for corner in specification.corners:
         for vdd in (specification.supply_min, specification.supply_max):
@@ -610,36 +417,48 @@ def evaluate(ladder, characterised, specification, points, span):
             change[(corner.name, vdd)] = value
             constraints.append(constraint("trim current change", f"{corner.name} {vdd:g} V", value * 100,
                                           CHANGE_LIMIT * 100, "max", 1.0, "%"))
+    return constraints, change
 
-    # finer-string current over the junction leakage on TRIM
+
+def finer_leakage(ladder, characterised, specification, figures):
+    """Junction leakage on TRIM against the finer string's current at every corner, with its constraints."""
+    constraint = sizing.Constraint
+    constraints, leak = [], {}
     for corner in specification.corners:
         least = min(result.finer_current for condition, result in figures.values() if condition.corner == corner.name)
         leak[corner.name] = {}
         for temperature in LEAK_TEMPERATURES:
             value = leakage(characterised[corner.name], ladder, temperature)
             leak[corner.name][temperature] = (value, least / value)
-        constraints.append(constraint("finer current over leakage at 27 C", corner.name, least / leak[corner.name][27.0][0],
+        constraints.append(constraint("finer current over leakage at 27 C", corner.name,
+                                      least / leak[corner.name][27.0][0],
                                       LEAK_RATIO, "min", 10.0, ""))
+    return constraints, leak
 
-    # overlap ratio at both resistor corners
+
+def ratio_drift(ladder):
+    """Drift of each stage's overlap ratio between the resistor corners."""
+    constraint = sizing.Constraint
+    constraints = []
     for name, stage in (("coarse", ladder.coarse), ("fine", ladder.fine)):
         nominal = stage.ratio()
         for res in ("low", "high"):
             constraints.append(constraint(f"{name} overlap ratio drift", f"{res} resistors",
                                           abs(stage.ratio(res) / nominal - 1) * 100, RATIO_DRIFT * 100, "max", 1.0,
                                           "%"))
+    return constraints
 
-    # drawable pieces
+
+def drawable_pieces(ladder):
+    """The length of each segment's pieces against the shortest that the ladder allows."""
+    constraint = sizing.Constraint
+    constraints = []
     for name, segment in (("bottom", ladder.bottom), ("coarse step", ladder.coarse.step),
                           ("coarse overlap", ladder.coarse.overlap), ("fine step", ladder.fine.step),
                           ("fine overlap", ladder.fine.overlap), ("finer segment", ladder.finer)):
-        constraints.append(constraint(f"length of a {name} piece", f"{model_of(segment.width)}", segment.length,
-                                      PIECE_SHORTEST, "min", 0.1, "um"))
-
-    sigmas = {name: {"overlap": stage.overlap.sigma, "step": stage.step.sigma}
-              for name, stage in (("coarse", ladder.coarse), ("fine", ladder.fine))}
-    return Evaluation(ladder=ladder, figures=figures, constraints=constraints, leak=leak, change=change,
-                      sigma=sigmas)
+        constraints.append(constraint(f"length of a {name} piece", resistor.model_of(segment.width), segment.length,
+                                      PIECE_SHORTEST_UM, "min", 0.1, "um"))
+    return constraints
 
 
 # Search
@@ -666,8 +485,8 @@ def least_current(characterised, specification, points, width, span):
 
 def lowest_resistor_factor(specification, width):
     """Least resistance of a long piece at a corner of the specification, over the nominal."""
-    return min(piece_resistance(width, 20.0, corner.res, corner.temp) for corner in specification.corners) / \
-        piece_resistance(width, 20.0)
+    return min(resistor.piece_resistance(width, 20.0, corner.res, corner.temp) for corner in specification.corners) / \
+        resistor.piece_resistance(width, 20.0)
 
 
 def build(characterised, specification, points, span, source_width, coarse_width, switch_width,
@@ -679,18 +498,18 @@ def build(characterised, specification, points, span, source_width, coarse_width
     factor = lowest_resistor_factor(specification, coarse_width)
     total = span * SPAN_MARGIN / (current * factor)
     coarse = stage_for(coarse_width, total, coarse_share)
-    bottom = segment_for(RESISTOR_WIDTHS[0], sizing.TRIM_BOTTOM / current)
+    bottom = segment_for(resistor.WIDTHS_UM[0], sizing.TRIM_BOTTOM / current)
 
     # fine string above the coarse switches and the coarse segment it loads
     coarse_segment = coarse.step.resistance() + 2 * coarse.overlap.resistance()
     switches = worst_switch(characterised, specification, points, switch_width)
     fine_total = max(SWITCH_RATIO * switches * 1.1, LOAD_RATIO * coarse_segment)
-    fine = stage_for(RESISTOR_WIDTHS[0], fine_total, fine_share)
+    fine = stage_for(resistor.WIDTHS_UM[0], fine_total, fine_share)
 
     # finer string above the fine switches and the fine segment it loads
     fine_segment = fine.step.resistance() + 2 * fine.overlap.resistance()
     finer_total = max(SWITCH_RATIO * switches * 1.1, FINER_LOAD_RATIO * fine_segment)
-    finer = segment_for(RESISTOR_WIDTHS[0], finer_total / FINER_SEGMENTS)
+    finer = segment_for(resistor.WIDTHS_UM[0], finer_total / FINER_SEGMENTS)
     return Ladder(source_width=source_width, switch_width=switch_width, bottom=bottom, coarse=coarse, fine=fine,
                   finer=finer)
 
@@ -742,21 +561,43 @@ class Scope:
         return next(corner for corner in self.corners if corner.name == name)
 
 
+def describe(choice):
+    source, coarse, switch = choice
+    return f"{source:g} um source, {resistor.model_of(coarse)} coarse string and {switch:g} um switches"
+
+
 def size(characterised, specification, points, span, report=print, jobs=None):
     """The ladder of least resistor area that meets every constraint, its candidates evaluated side by side."""
     specification = Scope(tuple(specification.corners), specification.supply_min, specification.supply_max,
                           tuple(specification.read_levels))
-    choices = [(source, coarse, switch) for source in SOURCE_WIDTHS for coarse in RESISTOR_WIDTHS
-               for switch in SWITCH_WIDTHS]
-    report(f"size: {len(choices)} ladder candidates, {jobs or sizing_jobs()} at a time")
-    with ProcessPoolExecutor(max_workers=jobs or sizing_jobs()) as pool:
-        results = list(pool.map(candidate, *zip(*[(characterised, specification, points, span, *choice)
-                                                  for choice in choices])))
+    choices = [(source, coarse, switch) for source in SOURCE_WIDTHS_UM for coarse in resistor.WIDTHS_UM
+               for switch in SWITCH_WIDTHS_UM]
+    jobs = jobs or ngspice.cores()
+    report(f"size: {len(choices)} ladder candidates, {jobs} at a time")
+
+    # candidates, each reported as it finishes
+    results = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(candidate, characterised, specification, points, span, *choice): place
+                   for place, choice in enumerate(choices)}
+        for finished, future in enumerate(as_completed(futures), start=1):
+            place = futures[future]
+            result = results[place] = future.result()
+            if isinstance(result, str):
+                outcome = f"cannot be evaluated: {result}"
+            else:
+                unmet = sum(not entry.met for entry in result.constraints)
+                outcome = ("meets every constraint" if not unmet else
+                           f"misses {unmet} constraint{'s' if unmet > 1 else ''}")
+                outcome = f"{result.ladder.area:.0f} um2 of resistor, {outcome}"
+            report(f"size: ladder candidate {place + 1} ({finished} of {len(choices)} done), "
+                   f"{describe(choices[place])}: {outcome}")
+
+    # least area in the order of the choices, so that ties do not depend on which finished first
     best, fallback = None, None
-    for choice, result in zip(choices, results):
+    for place, choice in enumerate(choices):
+        result = results[place]
         if isinstance(result, str):
-            report(f"size: ladder with a {choice[0]:g} um source, {model_of(choice[1])} coarse string and "
-                   f"{choice[2]:g} um switches cannot be evaluated: {result}")
             continue
         slack = min(entry.slack / entry.scale for entry in result.constraints)
         if result.feasible and (best is None or result.ladder.area < best.ladder.area):
@@ -766,62 +607,8 @@ def size(characterised, specification, points, span, report=print, jobs=None):
     if best is None:
         if fallback is None:
             raise LadderError("no ladder could be evaluated")
-        unmet = [entry for entry in sizing.worst_by_name(fallback[1].constraints) if not entry.met]
-        lines = "\n".join(f"  {entry.describe()}" for entry in unmet)
-        raise LadderError(f"no ladder meets every constraint; the closest one misses these:\n{lines}")
-    report(f"size: ladder with a {best.ladder.source_width:g} um source, {model_of(best.ladder.coarse.step.width)} "
-           f"coarse string and {best.ladder.switch_width:g} um switches, {best.ladder.area:.0f} um2 of resistor")
+        sizing.check_met(fallback[1].constraints, "no ladder meets every constraint; the closest one misses these",
+                         LadderError)
+    chosen = (best.ladder.source_width, best.ladder.coarse.step.width, best.ladder.switch_width)
+    report(f"size: ladder with a {describe(chosen)}, {best.ladder.area:.0f} um2 of resistor")
     return best
-
-
-# The whole sizing
-
-DECODER_PAIRS = 24  # NAND2 gates, each booked with an inverter, which covers the twelve inverters
-
-
-def nominal_current(ladder, characterised, specification, evaluation):
-    """I_L at tt, the nominal supply and the lowest read level, with the string's top where the span puts it."""
-    hrs = min(specification.load_cases.values(), key=lambda case: 1 / case.resistance).name
-    corner = specification.corners[0].name
-    operating = evaluation.loops[(corner, specification.supply_nominal, hrs, min(specification.read_levels))]
-    top = operating.nodes["TAIL"] + sizing.TRIM_BOTTOM + evaluation.span
-    return characterised[corner].source_current(ladder.ladder.source_width, specification.supply_nominal, top)
-
-
-def decoder_current(characterised):
-    return {corner: DECODER_PAIRS * devices.logic for corner, devices in characterised.items()}
-
-
-def size_block(specification, tables, folder, report=print):
-    """Size the amplifier, then its ladder, then evaluate the amplifier again with the ladder's trim current."""
-    corners = sizing.Corners(specification, tables)
-    design, evaluation, result = sizing.size(specification, tables, report, corners=corners)
-
-    # ladder devices at the amplifier's operating points
-    hrs = min(specification.load_cases.values(), key=lambda case: 1 / case.resistance).name
-    lowest = min(specification.read_levels)
-    nodes = {corner.name: evaluation.loops[(corner.name, corner.vdd, hrs, lowest)].nodes
-             for corner in specification.corners}
-    characterised = characterise(specification, design, nodes, folder, report)
-    first = size(characterised, specification, conditions(specification, evaluation), evaluation.span, report)
-
-    # amplifier with the ladder's source
-    width = first.ladder.source_width
-    # the amplifier's first guesses of S can put the top outside the characterised range; its converged
-    # points lie inside, and the ladder's own headroom constraint holds them there
-    def trim(corner, vdd, top):
-        return characterised[corner].source_current(width, vdd, min(max(top, TOP_VOLTAGES[0]), TOP_VOLTAGES[-1]))
-
-    design.trim = trim
-    final = sizing.evaluate(design, corners, specification)
-    decoder = decoder_current(characterised)
-    current_row = specification.row("quiescent_current")
-    for (corner, read), value in final.quiescent.items():
-        final.constraints.append(sizing.Constraint("quiescent current with the decoders", f"{corner} {read * 1e3:g} mV",
-                                                   (value + decoder[corner]) * 1e6, current_row.max, "max", 1.0, "uA"))
-    ladder = evaluate(first.ladder, characterised, specification, conditions(specification, final), final.span)
-    unmet = [entry for entry in sizing.worst_by_name(final.constraints + ladder.constraints) if not entry.met]
-    if unmet:
-        lines = "\n".join(f"  {entry.describe()}" for entry in unmet)
-        raise LadderError(f"with the ladder's trim current the design misses these constraints:\n{lines}")
-    return design, final, result, ladder, characterised

@@ -4,40 +4,28 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from artrim import benches, cells, ladderfigures, schematic, spec, tomlfile
-from artrim.tables import SPICE_INIT
+from artrim import benches, cells, ngspice, schematic, spec, taptable, tomlfile, trimcode
 
 GENERATOR = "artrim ladder-bench"
 CELL = "trimladder"
-PORTS = ("VDD", "VSS", "S", "IBIAS", *(f"CODE[{bit}]" for bit in range(11, -1, -1)), "TRIM", "TRIMREF")
-BITS = 12
 
 # Files of the run folder
 HEADER = "header.spice"
 TABLE = "ladder_taps.csv"
 
 # Predictions
-PREDICTION_LOAD = "all_hrs"
 MATCH = 1e-9
 
 # ngspice output
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PROGRESS = re.compile(r"Reference value\s*:\s*(" + NUMBER + r")")
-ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$")
-# A singular matrix or an iteration limit on the way to an operating point is only a warning: ngspice goes on
-# to gmin and source stepping, and reports an error if they fail too.
 # When a Newton iterate diverges, the kit's res_xhigh_po expression overflows and ngspice reports it as an error,
 # then steps gmin and goes on. A point that it cannot solve stops the sweep, which the row count catches.
 OVERFLOW = re.compile(r"^Error: .* out of range for ")
-NGSPICE_ERROR = re.compile(r"^\s*error\b|\berror:|\bfailed!|\baborted\b|\btimestep too small\b|\bno such vector\b",
-                           re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -77,25 +65,26 @@ def _number(table, where, key):
     return float(value)
 
 
-def read_levels(path, corner, vdd, levels_v):
+def read_levels(path, corner, vdd, specification):
     """S voltage and gmb/gm at each read level, from the predictions at the corner, supply and all-HRS load."""
+    load = specification.all_hrs.name
     data = tomlfile.read(path, BenchError, "predictions file")
     points = data.get("point")
     if not isinstance(points, list) or not points:
         raise BenchError(f"{path}: no [[point]] tables")
 
     levels = []
-    for read in levels_v:
+    for read in specification.read_levels:
         chosen = []
         for index, point in enumerate(points, start=1):
             where = f"{path}: point[{index}]"
             if not isinstance(point, dict):
                 raise BenchError(f"{where}: not a table")
-            if (point.get("corner") == corner and point.get("load") == PREDICTION_LOAD
+            if (point.get("corner") == corner and point.get("load") == load
                     and abs(_number(point, where, "vdd") - vdd) <= MATCH
                     and abs(_number(point, where, "read_v") - read) <= MATCH):
                 chosen.append((where, point))
-        label = f"corner {corner}, vdd {vdd:g} V, load {PREDICTION_LOAD} and read_v {read:g} V"
+        label = f"corner {corner}, vdd {vdd:g} V, load {load} and read_v {read:g} V"
         if not chosen:
             raise BenchError(f"{path}: no point at {label}")
         if len(chosen) > 1:
@@ -210,7 +199,7 @@ def choose_run(args, specification):
 
 PAIRS_PER_LINE = 8
 PROGRESS_POINTS = 64
-FINER_CODES = 16
+FINER_CODES = trimcode.STAGE_CODES
 PAIRS_PER_FINER_CODE = 16  # pairs in a row that apply one finer code
 
 # A point outside these bounds is not solved, and the bench solves it again.
@@ -221,7 +210,7 @@ TAP_MOST = 0.5  # V, V(TRIM) - V(TRIMREF)
 MISMATCH_MOST = 1e-9
 SMALL_STEP = 0.0625  # of the count; a power of two ends a sweep exactly on the point
 SETTLE = 0.25  # of the count, the solutions of a point solved again that start from its own
-GMIN = 1e-15  # S
+GMIN_SIEMENS = 1e-15
 BRIDGE = (0.5, 1.0)  # V, thresholds of the event-driven instance that watches VDD
 
 # Ways of solving, each one ngspice run: the sweep; the points that miss a check, from scratch and then from
@@ -310,9 +299,9 @@ def render_deck(run, levels, reference, specification, header, path, points, mod
                "tail": number(levels[0].tail_v), "levels": [number(level.tail_v) for level in levels],
                "level_lines": step_lines([shifts[point.level] for point in points]),
                "bits": [{"index": bit, "lines": step_lines([point.code >> bit & 1 for point in points])}
-                        for bit in range(BITS)],
+                        for bit in range(trimcode.CODE_BITS)],
                "taps": [f"xdut.{net.lower()}" for net in finer_taps()], "points": len(points),
-               "gmin": number(GMIN), "small_step": number(SMALL_STEP), "settle": number(SETTLE),
+               "gmin": number(GMIN_SIEMENS), "small_step": number(SMALL_STEP), "settle": number(SETTLE),
                "bridge_low": number(BRIDGE[0]), "bridge_high": number(BRIDGE[1])}
     return schematic.render("ladder.sp.j2", context, path)
 
@@ -382,7 +371,7 @@ def read_sweeps(folder, points, expected):
     misses = missed(points, found, expected)
     if misses:
         place, unsolved = next(iter(misses.items()))
-        coarse, fine, finer = ladderfigures.split_code(points[place].code)
+        coarse, fine, finer = trimcode.split_code(points[place].code)
         others = f" (and {len(misses) - 1} points more)" if len(misses) > 1 else ""
         raise BenchError(f"point {place}, code ({coarse}, {fine}, {finer}) at read level {points[place].level + 1}: "
                          f"{'; '.join(unsolved)}; ngspice found no solution there that passes these checks"
@@ -401,51 +390,27 @@ def tap_rows(points, solved, levels, codes):
     return rows
 
 
-def simulate(deck, count):
+def simulate(deck, count, start_up):
     """Run one deck in one ngspice process in its folder: the seconds and the Newton iterations."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    folder = deck.parent
-    log_path = deck.with_suffix(".log")
-    errors, overflows = [], []
-    finished = False
-    iterations = None
     shown = 0
-    started = time.monotonic()
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
-        for line in process.stdout:
-            log.write(line)
-            for piece in line.split("\r"):
-                progress = PROGRESS.search(piece)
-                if progress and float(progress[1]) >= shown + PROGRESS_POINTS:
-                    shown = int(float(progress[1])) // PROGRESS_POINTS * PROGRESS_POINTS
-                    print(f"ladder: {shown} of {count} operating points", flush=True)
-                total = ITERATIONS.match(piece)
-                if total:
-                    iterations = int(total[1])
-                if piece.startswith("ladder:"):
-                    print(piece.rstrip(), flush=True)
-                    finished = finished or piece.strip() == "ladder: done"
-                elif OVERFLOW.search(piece):
-                    overflows.append(piece.strip())
-                elif NGSPICE_ERROR.search(piece):
-                    errors.append(piece.strip())
-        returncode = process.wait()
-    seconds = time.monotonic() - started
-    if errors:
-        raise BenchError(f"ngspice reported: {errors[0]} (its output is in {log_path})")
-    if returncode != 0:
-        raise BenchError(f"ngspice exited with {returncode}; its output is in {log_path}")
-    if not finished:
-        raise BenchError(f"ngspice stopped before the end of the deck; its output is in {log_path}")
-    if iterations is None:
-        raise BenchError(f"ngspice printed no count of Newton iterations; its output is in {log_path}")
-    if overflows:
-        print(f"ladder: {len(overflows)} diverging iterations overflowed a resistor's expression and ngspice "
+
+    def progress(piece):
+        nonlocal shown
+        found = PROGRESS.search(piece)
+        if found and float(found[1]) >= shown + PROGRESS_POINTS:
+            shown = int(float(found[1])) // PROGRESS_POINTS * PROGRESS_POINTS
+            print(f"ladder: {shown} of {count} operating points", flush=True)
+        if piece.startswith("ladder:"):
+            print(piece.rstrip(), flush=True)
+
+    result = ngspice.run(deck, BenchError, "ladder: done", start_up=start_up, recovered=(OVERFLOW,),
+                         on_line=progress)
+    if result.iterations is None:
+        raise BenchError(f"ngspice printed no count of Newton iterations; its output is in {result.log}")
+    if result.recovered:
+        print(f"ladder: {result.recovered} diverging iterations overflowed a resistor's expression and ngspice "
               f"stepped gmin past them", flush=True)
-    return seconds, iterations
+    return result.seconds, result.iterations
 
 
 def solve(run, levels, reference, specification, header, points, expected):
@@ -462,7 +427,8 @@ def solve(run, levels, reference, specification, header, points, expected):
             break
         deck = render_deck(run, levels, reference, specification, header, run.folder / DECKS[mode], points, mode,
                            again)
-        taken, counted = simulate(deck, len(points))
+        # Sign-off gives ngspice its own start-up file, so the bench writes one only outside it.
+        taken, counted = simulate(deck, len(points), ngspice.SPICE_INIT if run.header is None else ())
         seconds += taken
         iterations += counted
         found.update(read_points(run.folder / FILES[mode], len(points), required=mode == MODES[0]))
@@ -490,8 +456,8 @@ def parser():
     result.add_argument("--sizes", default="design/sizes.toml", help="sizes with MREF (default design/sizes.toml)")
     result.add_argument("--spec", default="spec.toml", help="specification (default spec.toml)")
     result.add_argument("--every-code", action="store_true",
-                        help=f"write the taps of all {ladderfigures.CODES} codes rather than the "
-                             f"{len(ladderfigures.signoff_codes())} that the figures need, from the same operating "
+                        help=f"write the taps of all {trimcode.CODES} codes rather than the "
+                             f"{len(taptable.signoff_codes())} that the figures need, from the same operating "
                              f"points")
     return result
 
@@ -503,21 +469,20 @@ def main(argv=None):
         run = choose_run(args, specification)
 
         # inputs before any simulation
-        levels = read_levels(args.predictions, run.corner.name, run.vdd, specification.read_levels)
+        levels = read_levels(args.predictions, run.corner.name, run.vdd, specification)
         reference = reference_device(args.sizes)
         ports = subcircuit_ports(run.netlist, CELL)
-        if [port.upper() for port in ports] != list(PORTS):
-            raise BenchError(f"{run.netlist}: {CELL} has the ports {' '.join(ports)}, not {' '.join(PORTS)}")
+        if [port.upper() for port in ports] != list(cells.TRIMLADDER_PORTS):
+            raise BenchError(f"{run.netlist}: {CELL} has the ports {' '.join(ports)}, not "
+                             f"{' '.join(cells.TRIMLADDER_PORTS)}")
 
         # deck
         run.folder.mkdir(parents=True, exist_ok=True)
         (run.folder / TABLE).unlink(missing_ok=True)
         header = run.header
         if header is None:
-            # sign-off gives ngspice its own start-up file, so the bench writes one only outside it
-            (run.folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
             header = corner_header(run.corner, run.vdd, run.folder / HEADER)
-        codes = range(ladderfigures.CODES) if args.every_code else ladderfigures.signoff_codes()
+        codes = range(trimcode.CODES) if args.every_code else taptable.signoff_codes()
         points = plan(codes, len(levels))
         expected = trim_current(args.sizes)
         nets = subcircuit_nets(run.netlist, CELL)
@@ -532,22 +497,22 @@ def main(argv=None):
             (run.folder / stale).unlink(missing_ok=True)
         solved, seconds, iterations = solve(run, levels, reference, specification, header, points, expected)
         rows = tap_rows(points, solved, levels, codes)
-        table_path = ladderfigures.write_taps(run.folder / TABLE, sorted(rows),
+        table_path = taptable.write_taps(run.folder / TABLE, sorted(rows),
                                               f"{GENERATOR} from {run.folder / DECKS['sweep']}")
-        table = ladderfigures.read_taps(table_path, [level.read_mv for level in levels])
+        table = taptable.read_taps(table_path, [level.read_mv for level in levels])
         print(f"ladder: {len(points)} operating points for {len(rows)} taps in {seconds:.1f} s, "
               f"{iterations} Newton iterations; wrote {table_path}", flush=True)
 
         # figures
         body_effect = {level.read_mv: level.gmb_gm for level in levels}
-        found = ladderfigures.figures(table, body_effect)
+        found = taptable.figures(table, body_effect)
         for figure in found:
             print(f"ladder: {figure.name}: {figure.where}", flush=True)
         for figure in found:
             print(f"{figure.name} = {figure.value:.6g}", flush=True)
         print(f"iterations_per_point = {iterations / len(points):.4g}", flush=True)
         return 0
-    except (BenchError, ladderfigures.LadderError, spec.SpecError, schematic.NetlistError) as error:
+    except (BenchError, taptable.TapError, spec.SpecError, schematic.NetlistError) as error:
         print(f"ladder: {error}", file=sys.stderr, flush=True)
         return 1
 

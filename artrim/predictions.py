@@ -4,20 +4,17 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from artrim import benches, schematic, spec, tomlfile
+from artrim import benches, ngspice, schematic, spec, tomlfile
 
 CORNER = "tt"
 VDD = 1.8
 MATCH = 1e-9
 
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
-NGSPICE_ERROR = re.compile(r"^\s*error\b|\berror:|\bfailed!|\baborted\b|\btimestep too small\b", re.IGNORECASE)
 
 
 class PredictionError(Exception):
@@ -106,11 +103,7 @@ def read_points(path, cases):
 
 
 def simulated_figures(text, cases):
-    """Each case's figures from the output of the loop deck."""
-    errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
-    if errors:
-        raise PredictionError(f"ngspice reported: {errors[0]}")
-
+    """Each case's figures from the output of the loop deck, which the ngspice runner has checked."""
     printed = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
@@ -204,23 +197,14 @@ def report(comparisons):
 
 def simulate(sizes, specification, bufcore, trimpair, run):
     """Run the loop deck in one ngspice process in the run folder; its output."""
-    if shutil.which("ngspice") is None:
-        raise PredictionError("ngspice is not on PATH")
     if not os.environ.get("PDK_ROOT"):
         raise PredictionError("PDK_ROOT is not set, so ngspice cannot find the kit's models")
     run = Path(run)
     run.mkdir(parents=True, exist_ok=True)
     deck = benches.render_prediction_loop(sizes, specification, bufcore, trimpair, run / "loop.sp")
-    log = run / "loop.log"
-    log.unlink(missing_ok=True)
-
     print(f"prediction check: ngspice on {deck}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    if result.returncode != 0:
-        raise PredictionError(f"ngspice exited with {result.returncode}; its output is in {log}")
-    return text
+    # The check runs outside the kit's compatibility mode, as the committed predictions were checked.
+    return ngspice.run(deck, PredictionError, "loop: done", start_up=ngspice.ONE_THREAD).output
 
 
 def parser():

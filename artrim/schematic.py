@@ -62,4 +62,3 @@ def netlist(schematic, folder):
     if missing:
         raise NetlistError(f"xschem found no symbol for an instance of {schematic.name}: {missing[0].strip()}")
     return output
-

@@ -113,6 +113,16 @@ class Spec:
             raise SpecError(f"{self.path}: load.case[{name}]: no such load case")
         return self.load_cases[name]
 
+    @property
+    def all_hrs(self) -> LoadCase:
+        """The load case of the highest resistance, with every cell in its high-resistance state."""
+        return max(self.load_cases.values(), key=lambda case: case.resistance)
+
+    @property
+    def all_lrs(self) -> LoadCase:
+        """The load case of the lowest resistance, with every cell in its low-resistance state."""
+        return min(self.load_cases.values(), key=lambda case: case.resistance)
+
 
 def _describe(value: Any) -> str:
     if isinstance(value, bool):

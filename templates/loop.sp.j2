@@ -97,5 +97,8 @@ set gain_db = "$&{{ case.gain }}"
 echo "gain_db = $gain_db"
 echo "pm_deg = $pm_least"
 echo "ugf_hz = $ugf_least"
+{%- if standalone %}
+echo "loop: done"
+{%- endif %}
 .endc
 .end

@@ -20,5 +20,6 @@ dc vg 0 {{ stop }} {{ step }} vd 0 {{ stop }} {{ step }}
 write {{ raw }}
 echo body bias {{ loop.index }} of {{ loop.length }} swept
 {% endfor %}
+echo "tables: done"
 .endc
 .end

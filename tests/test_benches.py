@@ -9,7 +9,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from artrim import benches, models, predictions, schematic
+from artrim import benches, models, ngspice, predictions, schematic
 from artrim.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -181,7 +181,7 @@ def ngspice_output(folder, deck):
 
 def run_ngspice(folder, deck):
     output = ngspice_output(folder, deck)
-    assert not [line for line in output.splitlines() if predictions.NGSPICE_ERROR.search(line)], output
+    assert not [line for line in output.splitlines() if ngspice.ERROR.search(line)], output
     printed = {}
     for line in output.splitlines():
         match = predictions.FIGURE_LINE.match(line)
@@ -262,5 +262,5 @@ def test_positive_feedback_has_no_phase_margin(tmp_path, sizes, specification):
 def test_loop_without_a_crossing_prints_no_figure(tmp_path, sizes, specification):
     write_known_loop(tmp_path, sizes, specification, first_gain=1e-12)
     output = ngspice_output(tmp_path, "known_loop.sp")
-    assert [line for line in output.splitlines() if predictions.NGSPICE_ERROR.search(line)]
+    assert [line for line in output.splitlines() if ngspice.ERROR.search(line)]
     assert "pm_deg = \n" in output and "ugf_hz = \n" in output

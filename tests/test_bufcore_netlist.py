@@ -198,7 +198,7 @@ def test_sizes_file_loads():
     sizes = cells.load_sizes(SIZES)
     assert sizes.find("device", "MOUT", "pfet_01v8") == cells.Size("pfet_01v8", 10000, 500, 6)
     assert sizes.find("resistor", "RZERO", "res_xhigh_po_0p35") == cells.Size("res_xhigh_po_0p35", 350, 2000)
-    assert sizes.pair_size() == trimpair.PairSize(width=40000, length=1000, fingers=4)
+    assert sizes.pair_size() == trimpair.PairSize(width_nm=40000, length_nm=1000, fingers=4)
 
 
 @pytest.mark.parametrize("old, new", [

@@ -9,9 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from artrim import ladderbench
-from artrim.ladderfigures import FIGURES, join_code, signoff_codes
+from artrim import ladderbench, ngspice
 from artrim.spec import load_spec
+from artrim.taptable import FIGURES, signoff_codes
+from artrim.trimcode import join_code
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ladder"
@@ -106,10 +107,9 @@ def typical_setting(netlist, folder):
     specification = load_spec(ROOT / "spec.toml")
     corner = specification.corner("tt")
     run = ladderbench.Run(corner, 1.8, folder, netlist, None)
-    levels = ladderbench.read_levels(ROOT / "design" / "predictions.toml", "tt", 1.8, specification.read_levels)
+    levels = ladderbench.read_levels(ROOT / "design" / "predictions.toml", "tt", 1.8, specification)
     reference = ladderbench.reference_device(SIZES)
     header = ladderbench.corner_header(corner, 1.8, folder / "header.spice")
-    (folder / ".spiceinit").write_text("\n".join(ladderbench.SPICE_INIT) + "\n")
     return run, levels, reference, specification, header
 
 
@@ -227,7 +227,7 @@ def test_tap_rows_read_each_code_on_its_pair():
 def test_missing_point_fails_with_its_place():
     message = "no point at corner ff, vdd 1.7 V, load all_hrs and read_v 0.05 V"
     with pytest.raises(ladderbench.BenchError, match=message):
-        ladderbench.read_levels(ROOT / "design" / "predictions.toml", "ff", 1.7, (0.05, 0.3))
+        ladderbench.read_levels(ROOT / "design" / "predictions.toml", "ff", 1.7, load_spec(ROOT / "spec.toml"))
 
 
 def fake_ngspice(folder, monkeypatch, body):
@@ -251,7 +251,7 @@ def fake_ngspice(folder, monkeypatch, body):
 def test_failed_simulation_fails(tmp_path, monkeypatch, body, message):
     deck = fake_ngspice(tmp_path, monkeypatch, body)
     with pytest.raises(ladderbench.BenchError) as error:
-        ladderbench.simulate(deck, 2)
+        ladderbench.simulate(deck, 2, ())
     print(error.value, flush=True)
     assert message in str(error.value)
 
@@ -260,7 +260,7 @@ def test_failed_simulation_fails(tmp_path, monkeypatch, body, message):
 
 RECORDED = CASES / "sweeps"
 PLAN = ladderbench.plan(signoff_codes())
-TRIM_CURRENT = 51.388e-9
+TRIM_CURRENT_A = 51.388e-9
 
 
 def recorded_sweep(folder, name, again=None, change=None):
@@ -281,7 +281,7 @@ def refusal(folder, name, again=None, change=None):
     """The bench's message on a recorded sweep that it must refuse."""
     folder, count = recorded_sweep(folder, name, again, change)
     with pytest.raises(ladderbench.BenchError) as error:
-        ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
+        ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT_A)
     print(error.value, flush=True)
     return str(error.value)
 
@@ -310,7 +310,7 @@ def test_recorded_false_solutions_fail_with_the_first_place(tmp_path):
 
 def test_points_solved_again_take_the_place_of_the_first(tmp_path):
     folder, count = recorded_sweep(tmp_path, "false_solutions.txt", again="solved_again.txt")
-    solved = ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)
+    solved = ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT_A)
     mismatches = [(trim - taps[point.finer]) * 1e6 for point, (_, trim, taps) in zip(PLAN, solved)]
     print(f"TRIM against the applied finer tap: at most {max(map(abs, mismatches)):.5f} uV", flush=True)
     assert len(solved) == count and max(abs(value) for value in mismatches) < 0.001
@@ -331,8 +331,8 @@ def column_at(place, column, value):
 
 @pytest.mark.parametrize("change, fails", [
     (trim_at(0, 1.01e-9), True), (trim_at(0, 0.99e-9), False), (trim_at(0, -1.01e-9), True),
-    (column_at(0, 2, 0.5 * TRIM_CURRENT * 0.999), True), (column_at(0, 2, 0.5 * TRIM_CURRENT * 1.001), False),
-    (column_at(0, 2, -2 * TRIM_CURRENT * 1.001), True), (column_at(0, 2, 2 * TRIM_CURRENT * 0.999), False),
+    (column_at(0, 2, 0.5 * TRIM_CURRENT_A * 0.999), True), (column_at(0, 2, 0.5 * TRIM_CURRENT_A * 1.001), False),
+    (column_at(0, 2, -2 * TRIM_CURRENT_A * 1.001), True), (column_at(0, 2, 2 * TRIM_CURRENT_A * 0.999), False),
     (column_at(0, 19, 0.5001), True), (column_at(0, 19, -0.4999), False),
 ], ids=["trim_above_its_tap", "trim_just_inside", "trim_below_its_tap", "current_under_the_band",
         "current_just_inside_the_band", "current_over_the_band", "current_just_under_the_top", "tap_too_far",
@@ -343,7 +343,7 @@ def test_limits_of_a_solved_point(tmp_path, change, fails):
         assert message.startswith("point 0, code (0, 0, 0) at read level 1")
     else:
         folder, count = recorded_sweep(tmp_path, "false_solutions.txt", "solved_again.txt", change)
-        assert len(ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT)) == count
+        assert len(ladderbench.read_sweeps(folder, PLAN[:count], TRIM_CURRENT_A)) == count
 
 
 @pytest.mark.parametrize("order", [(3, 7), (7, 3)], ids=["worse_first", "worse_last"])
@@ -368,7 +368,7 @@ def test_missing_or_garbled_sweep_fails(tmp_path, text, message):
     if text is not None:
         (tmp_path / ladderbench.FILES["sweep"]).write_text(text + "\n")
     with pytest.raises(ladderbench.BenchError) as error:
-        ladderbench.read_sweeps(tmp_path, PLAN[:12], TRIM_CURRENT)
+        ladderbench.read_sweeps(tmp_path, PLAN[:12], TRIM_CURRENT_A)
     print(error.value, flush=True)
     assert message in str(error.value)
 
@@ -395,7 +395,7 @@ def settling_iterations(netlist, folder, event_driven):
     if not event_driven:
         text = text.replace("AHOLD [vdd] [held] hold\n", "")
     deck.write_text(text)
-    seconds, iterations = ladderbench.simulate(deck, len(points))
+    seconds, iterations = ladderbench.simulate(deck, len(points), ngspice.SPICE_INIT)
     print(f"{'with' if event_driven else 'without'} the event-driven instance: {iterations} iterations in "
           f"{seconds:.1f} s", flush=True)
     return iterations

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from artrim import figures
-from artrim.ladderfigures import LadderError, figures as ladder_figures, read_taps
+from artrim.taptable import TapError, figures as ladder_figures, read_taps
 
 CASES = Path(__file__).resolve().parent / "cases" / "ladder"
 READ_LEVELS_MV = (50, 300)
@@ -83,7 +83,7 @@ def test_places_of_the_worst_follow_the_defect():
     ("extra_column.csv", "the header has unknown column tap_mv"),
 ])
 def test_unreadable_table_fails_with_a_clear_message(name, message):
-    with pytest.raises(LadderError, match=re.escape(message)) as error:
+    with pytest.raises(TapError, match=re.escape(message)) as error:
         read_taps(CASES / name, READ_LEVELS_MV)
     print(error.value, flush=True)
     assert str(error.value).startswith(str(CASES / name))
@@ -91,7 +91,7 @@ def test_unreadable_table_fails_with_a_clear_message(name, message):
 
 def test_missing_body_effect_fails():
     table = read_taps(CASES / "ideal.csv", READ_LEVELS_MV)
-    with pytest.raises(LadderError, match="no gmb/gm for the 300 mV read"):
+    with pytest.raises(TapError, match="no gmb/gm for the 300 mV read"):
         ladder_figures(table, {50: 0.2732})
 
 

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from artrim import ladder, sizing, spec
+from artrim import ladder, ladderdevices, resistor, sizing, spec, trimcode
 
 ROOT = Path(__file__).resolve().parent.parent
 SPAN = 0.045  # V of body voltage
@@ -34,17 +34,17 @@ def amplifier(specification, tail=TAIL):
 def devices(specification, switch=20e3, current=50e-9, slope=0.0, leak=1e-15):
     """Devices at every corner with a flat switch resistance and a source current falling by slope per volt."""
     result = {}
-    widths = sorted(set(ladder.SWITCH_WIDTHS) | {ladder.FINER_SWITCH_WIDTH})
+    widths = sorted(set(ladderdevices.SWITCH_WIDTHS_UM) | {ladderdevices.FINER_SWITCH_WIDTH_UM})
     for corner in specification.corners:
-        entry = ladder.Devices(corner.name, logic=1e-10)
+        entry = ladderdevices.Devices(corner.name, logic=1e-10)
         for vdd in (specification.supply_min, specification.supply_nominal, specification.supply_max):
             for width in widths:
-                entry.switch[(round(vdd, 3), width)] = np.full(len(ladder.TAP_VOLTAGES), switch / width)
-            for width in ladder.SOURCE_WIDTHS:
-                tops = np.array(ladder.TOP_VOLTAGES)
+                entry.switch[(round(vdd, 3), width)] = np.full(len(ladderdevices.TAP_VOLTAGES), switch / width)
+            for width in ladderdevices.SOURCE_WIDTHS_UM:
+                tops = np.array(ladderdevices.TOP_VOLTAGES)
                 entry.source[(round(vdd, 3), width)] = current * (1 - slope * (tops - tops[0]))
         entry.leak = {temperature: {**{width: leak for width in widths}, "pair": leak}
-                      for temperature in ladder.LEAK_TEMPERATURES}
+                      for temperature in ladderdevices.LEAK_TEMPERATURES}
         result[corner.name] = entry
     return result
 
@@ -55,9 +55,14 @@ def named(evaluation, name):
 
 # Resistors
 
-def test_piece_resistance_is_the_kit_formula_at_its_nominal_temperature():
-    print("res_xhigh_po_0p35 of 2.675 um against the amplifier's formula", flush=True)
-    assert ladder.piece_resistance(0.35, 2.675, temperature=25.0) == pytest.approx(sizing.resistor_value(2.675))
+def test_narrow_piece_resistance_by_hand():
+    print("res_xhigh_po_0p35 of 2.675 um by hand, with the current-crowding term of the kit's model", flush=True)
+    weff = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
+    head = 188.2 / (weff + 1.41)
+    by_hand = 2000 * (2.675 - 0.0592) / weff + 2 * head
+    assert by_hand == pytest.approx(19517.9, abs=0.1)
+    assert resistor.piece_resistance(0.35, 2.675, temperature=25.0) == pytest.approx(by_hand, rel=1e-9)
+    assert resistor.piece_length(0.35, by_hand, temperature=25.0) == pytest.approx(2.675, rel=1e-9)
 
 
 def test_piece_resistance_of_a_wide_resistor_by_hand():
@@ -65,28 +70,28 @@ def test_piece_resistance_of_a_wide_resistor_by_hand():
     weff = 1.41 - 0.056
     head = 188.2 / (weff + 1.41)
     by_hand = 2000 * (10 - 0.0592) / weff + 2 * head
-    assert ladder.piece_resistance(1.41, 10.0, temperature=25.0) == pytest.approx(by_hand, rel=1e-9)
-    assert ladder.piece_resistance(1.41, 10.0, "high", 25.0) == pytest.approx(
+    assert resistor.piece_resistance(1.41, 10.0, temperature=25.0) == pytest.approx(by_hand, rel=1e-9)
+    assert resistor.piece_resistance(1.41, 10.0, "high", 25.0) == pytest.approx(
         2300 * (10 - 0.0592) / weff + 2 * head * 1.125, rel=1e-9)
 
 
 def test_piece_length_inverts_piece_resistance():
-    for width in ladder.RESISTOR_WIDTHS:
-        length = ladder.piece_length(width, 123e3)
-        assert ladder.piece_resistance(width, length) == pytest.approx(123e3, rel=1e-9)
+    for width in resistor.WIDTHS_UM:
+        length = resistor.piece_length(width, 123e3)
+        assert resistor.piece_resistance(width, length) == pytest.approx(123e3, rel=1e-9)
 
 
 def test_piece_sigma_follows_the_area():
     print("mismatch falls with the square root of the area of the body", flush=True)
-    long = ladder.piece_sigma(0.35, 40.0)
+    long = resistor.piece_sigma(0.35, 40.0)
     assert long == pytest.approx(0.0464 / np.sqrt(0.35 * 40.0), rel=0.02)
-    assert ladder.piece_sigma(0.69, 2.0) < ladder.piece_sigma(0.35, 2.0)
+    assert resistor.piece_sigma(0.69, 2.0) < resistor.piece_sigma(0.35, 2.0)
 
 
 def test_segments_are_on_the_grid_and_no_piece_is_too_long():
     segment = ladder.segment_for(0.35, 2.5e6)
-    assert segment.length <= ladder.PIECE_LONGEST
-    assert round(segment.length / sizing.GRID, 6) == round(segment.length / sizing.GRID)
+    assert segment.length <= ladder.PIECE_LONGEST_UM
+    assert round(segment.length / sizing.GRID_UM, 6) == round(segment.length / sizing.GRID_UM)
     assert segment.resistance() == pytest.approx(2.5e6, rel=1e-3)
 
 
@@ -128,7 +133,7 @@ def test_network_tap_matches_a_hand_calculation_with_the_loading():
 
     # the loaded coarse segment lies below the reference tap and lowers it
     loaded_coarse = coarse_segment * fine_path / (coarse_segment + fine_path)
-    reference = current * (values["bottom"] + ladder.REFERENCE_TAP * coarse_pitch - coarse_segment + loaded_coarse)
+    reference = current * (values["bottom"] + trimcode.REFERENCE_TAP * coarse_pitch - coarse_segment + loaded_coarse)
     by_hand = tap - reference
     print(f"network {network.tap(voltages, (3, 5, 7)) * 1e3:.6f} mV, by hand {by_hand * 1e3:.6f} mV", flush=True)
     assert network.tap(voltages, (3, 5, 7)) == pytest.approx(by_hand, rel=1e-3)
@@ -241,16 +246,16 @@ ladder-devices leak 27.0 1e-15 2e-15 3e-15 4e-14
 
 
 def characterisation_text(drop=None, extra=""):
-    widths = sorted(set(ladder.SWITCH_WIDTHS) | {ladder.FINER_SWITCH_WIDTH})
+    widths = sorted(set(ladderdevices.SWITCH_WIDTHS_UM) | {ladderdevices.FINER_SWITCH_WIDTH_UM})
     lines = []
     for vdd in (1.62, 1.8, 1.98):
-        for voltage in ladder.TAP_VOLTAGES:
+        for voltage in ladderdevices.TAP_VOLTAGES:
             lines.append(f"ladder-devices switch {vdd} {voltage}" + " 1e-8" * len(widths))
-        for voltage in ladder.TOP_VOLTAGES:
-            lines.append(f"ladder-devices source {vdd} {voltage}" + " -5e-8" * len(ladder.SOURCE_WIDTHS))
+        for voltage in ladderdevices.TOP_VOLTAGES:
+            lines.append(f"ladder-devices source {vdd} {voltage}" + " -5e-8" * len(ladderdevices.SOURCE_WIDTHS_UM))
     for first, second in ((0, 0), (0, 1), (1, 0), (1, 1)):
         lines.append(f"ladder-devices logic {first} {second} -1e-10")
-    for temperature in ladder.LEAK_TEMPERATURES:
+    for temperature in ladderdevices.LEAK_TEMPERATURES:
         lines.append(f"ladder-devices leak {temperature}" + " -1e-15" * len(widths) + " -4e-14")
     if drop is not None:
         lines = [line for line in lines if drop not in line]
@@ -259,7 +264,7 @@ def characterisation_text(drop=None, extra=""):
 
 def test_characterisation_output_is_read():
     text, widths = characterisation_text()
-    result = ladder.parse_devices("tt", text, widths)
+    result = ladderdevices.parse_devices("tt", text, widths)
     assert result.switch_resistance(1.0, 1.62, 1.0) == pytest.approx(1e5)
     assert result.source_current(4.0, 1.8, 1.2) == pytest.approx(5e-8)
     assert result.leak[27.0]["pair"] == pytest.approx(4e-14)
@@ -275,11 +280,11 @@ def test_characterisation_output_is_read():
 def test_incomplete_or_garbled_characterisation_fails(drop, extra, message):
     text, widths = characterisation_text(drop, extra)
     with pytest.raises(ladder.LadderError, match=message):
-        ladder.parse_devices("tt", text, widths)
+        ladderdevices.parse_devices("tt", text, widths)
 
 
 def test_a_switch_outside_the_characterised_taps_fails():
     text, widths = characterisation_text()
-    result = ladder.parse_devices("tt", text, widths)
+    result = ladderdevices.parse_devices("tt", text, widths)
     with pytest.raises(ladder.LadderError, match="outside the characterised"):
         result.switch_resistance(1.0, 1.62, 1.7)

@@ -3,9 +3,9 @@
 import klayout.db as db
 import pytest
 
-from artrim.layout import nfetrow, trimpair
+from artrim.layout import nfetrow, primitives, trimpair
 from artrim.layout.primitives import Box, Canvas, LayoutError
-from artrim.layout.tech import load_tech
+from artrim.layout.tech import RULES, load_tech
 
 
 def region(layout, cell, name, tech):
@@ -88,7 +88,7 @@ def test_guard_ring_encloses_every_well(drawn):
 
 
 def test_other_sizes_draw():
-    layout, cell = trimpair.draw(trimpair.PairSize(width=20000, length=500, fingers=8))
+    layout, cell = trimpair.draw(trimpair.PairSize(width_nm=20000, length_nm=500, fingers=8))
     tech = load_tech()
     gates = region(layout, cell, "poly.drawing", tech) & region(layout, cell, "diff.drawing", tech)
     assert gates.count() == 2 * 8 + 4 * 2
@@ -96,9 +96,9 @@ def test_other_sizes_draw():
 
 @pytest.mark.parametrize("size, message", [
     (trimpair.PairSize(fingers=6), "multiple of 4"),
-    (trimpair.PairSize(width=40001), "does not split"),
-    (trimpair.PairSize(length=145), "gate length"),
-    (trimpair.PairSize(width=1600, fingers=4), "finger width"),
+    (trimpair.PairSize(width_nm=40001), "does not split"),
+    (trimpair.PairSize(length_nm=145), "gate length"),
+    (trimpair.PairSize(width_nm=1600, fingers=4), "finger width"),
 ])
 def test_sizes_that_cannot_be_drawn_fail(size, message):
     with pytest.raises(LayoutError, match=message):
@@ -106,7 +106,7 @@ def test_sizes_that_cannot_be_drawn_fail(size, message):
 
 
 def test_nfet_row_draws_with_short_gates():
-    layout, cell = nfetrow.draw(nfetrow.RowSize(width=4000, length=150, fingers=2))
+    layout, cell = nfetrow.draw(nfetrow.RowSize(width_nm=4000, length_nm=150, fingers=2))
     tech = load_tech()
     gates = region(layout, cell, "poly.drawing", tech) & region(layout, cell, "diff.drawing", tech)
     assert gates.count() == 4
@@ -128,3 +128,26 @@ def test_off_grid_and_crowded_shapes_fail():
         canvas.licons(Box(0, 0, 165, 500))
     with pytest.raises(LayoutError, match="empty"):
         canvas.rect("met1.drawing", Box(0, 0, 0, 500))
+
+
+
+OWN_SPACINGS = [
+    (primitives, "CONTACT_COLUMN_WIDTH_NM", RULES["licon.1"] + 2 * RULES["licon.11"]),
+    (primitives, "DIFF_CONTACT_INSET_NM", RULES["licon.5a"]),
+    (primitives, "STRIP_WIDTH_NM", RULES["via.1a"] + 2 * RULES["via.4a"]),
+    (primitives, "TAP_PAD_WIDTH_NM", RULES["ct.1"]),
+    (primitives, "BUS_HEIGHT_NM", RULES["via.1a"] + 2 * RULES["m2.5"]),
+    (primitives, "BUS_SPACE_NM", RULES["m2.2"]),
+    (trimpair, "GATE_CONTACT_GAP_NM", RULES["licon.9"] - RULES["licon.8a"]),
+    (trimpair, "DIFF_TAP_SPACE_NM", RULES["difftap.3"]),
+    (trimpair, "WELL_ENCLOSURE_NM", max(RULES["difftap.8"], RULES["difftap.10"])),
+    (trimpair, "RING_CLEARANCE_NM", RULES["difftap.11"]),
+    (nfetrow, "GATE_CONTACT_GAP_NM", RULES["licon.9"] - RULES["licon.8a"]),
+    (nfetrow, "RING_CLEARANCE_NM", RULES["difftap.3"]),
+]
+
+
+@pytest.mark.parametrize("module, name, rule_nm", OWN_SPACINGS,
+                         ids=[f"{module.__name__.rsplit('.', 1)[1]}.{name}" for module, name, _ in OWN_SPACINGS])
+def test_spacings_of_the_layouts_own_stay_above_their_rules(module, name, rule_nm):
+    assert getattr(module, name) >= rule_nm

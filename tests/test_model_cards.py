@@ -16,7 +16,7 @@ import pytest
 from artrim import models
 from artrim.layout.tech import TechError, kit_path
 from artrim.spec import load_spec
-from artrim.tables import SPICE_INIT
+from artrim.ngspice import SPICE_INIT
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec.toml"

@@ -152,10 +152,6 @@ def without(text, name):
      "not a finite number"),
     (lambda text: text.replace("ugf_lrs_50mv_hz = 1.995765e+06", "ugf_lrs_50mv_hz = 1.995766e+06"),
      "ugf_lrs_50mv_hz with 2 different values"),
-    (lambda text: text + "Error: measure  ugf_hrs_300mv_hz  when(WHEN) : out of interval\n",
-     "ngspice reported: Error: measure"),
-    (lambda text: text + " meas ac ugf_hrs_300mv_hz when magnitude=0 fall=1 failed!\n", "failed!"),
-    (lambda text: text + "doAnalyses: TRAN:  Timestep too small; simulation(s) aborted\n", "Timestep too small"),
     (lambda text: "", "ngspice printed no gain_lrs_50mv_db"),
 ])
 def test_bad_simulator_output_fails(cases, change, message):
@@ -214,7 +210,7 @@ def fake_ngspice(folder, monkeypatch, body):
 def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert predictions.main(check_arguments(tmp_path)) == 2
-    assert last_line(capsys) == "prediction check: cannot be made: ngspice is not on PATH"
+    assert last_line(capsys).endswith("loop.sp: ngspice is not on PATH")
 
 
 def test_failing_ngspice_fails(tmp_path, monkeypatch, capsys):
@@ -227,7 +223,24 @@ def test_failing_ngspice_fails(tmp_path, monkeypatch, capsys):
 def test_ngspice_that_prints_nothing_fails(tmp_path, monkeypatch, capsys):
     fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
     assert predictions.main(check_arguments(tmp_path)) == 2
+    assert "ngspice stopped before the end of the deck" in last_line(capsys)
+
+
+def test_ngspice_that_prints_no_figures_fails(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'loop: done'\n")
+    assert predictions.main(check_arguments(tmp_path)) == 2
     assert "ngspice printed no gain_lrs_50mv_db" in last_line(capsys)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Error: measure  ugf_hrs_300mv_hz  when(WHEN) : out of interval", "ngspice reported: Error: measure"),
+    (" meas ac ugf_hrs_300mv_hz when magnitude=0 fall=1 failed!", "failed!"),
+    ("doAnalyses: TRAN:  Timestep too small; simulation(s) aborted", "Timestep too small"),
+])
+def test_error_line_in_the_output_fails(tmp_path, monkeypatch, capsys, line, message):
+    fake_ngspice(tmp_path, monkeypatch, f"cat '{OUTPUT}'\necho '{line}'\necho 'loop: done'\n")
+    assert predictions.main(check_arguments(tmp_path)) == 2
+    assert message in last_line(capsys)
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch, capsys):

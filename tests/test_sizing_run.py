@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from artrim import sizing, spec
+from artrim import amplifier, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design"
@@ -82,7 +82,7 @@ def test_sizing_needs_its_design_targets(tmp_path):
     path = tmp_path / "spec.toml"
     path.write_text(text[:start] + text[end + 2:])
     with pytest.raises(sizing.SizingError, match=r"\[design\]"):
-        sizing.optimise(sizing.Corners(spec.load_spec(path), TABLES), spec.load_spec(path))
+        amplifier.optimise(sizing.Corners(spec.load_spec(path), TABLES), spec.load_spec(path))
 
 
 def test_sizing_refuses_a_missing_table_folder(tmp_path):

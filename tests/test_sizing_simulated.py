@@ -12,7 +12,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from artrim import benches, cells, predictions, schematic
+from artrim import benches, cells, ngspice, predictions, schematic
 from artrim.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,7 +92,7 @@ def run_ngspice(folder, deck):
     (folder / Path(deck).with_suffix(".log")).write_text(output)
     print(f"ngspice finished in {time.monotonic() - started:.1f} s with exit {result.returncode}", flush=True)
     assert result.returncode == 0, output
-    errors = [line for line in output.splitlines() if predictions.NGSPICE_ERROR.search(line)]
+    errors = [line for line in output.splitlines() if ngspice.ERROR.search(line)]
     assert not errors, output
 
     printed = {}

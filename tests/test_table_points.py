@@ -12,17 +12,17 @@ import numpy as np
 import pytest
 
 from artrim import lookup, models, tables
+from artrim.ngspice import SPICE_INIT
 from artrim.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec.toml"
 TABLES = ROOT / "build" / "tables"
-SPICE_INIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
 SIGN = {"nfet_01v8": 1, "pfet_01v8": -1}
 NODES = ("source", "gate", "drain", "body")
 OPERATING_POINT = ("gm", "gmbs", "id") + NODES
 FREQUENCY = 1e6  # Hz
-TRIM_DENSITY = tables.TRIM_CURRENT / tables.TRIM_WIDTH  # A/um, the trimmed input device
+TRIM_DENSITY = tables.TRIM_CURRENT_A / tables.TRIM_WIDTH_UM  # A/um, the trimmed input device
 
 # Table name of each quantity
 TABLE_NAMES = {"gm/ID": "GM_ID", "gmb/gm": "GMB_GM", "ID": "ID", "CGG": "CGG", "CDD": "CDD"}

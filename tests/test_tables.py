@@ -128,7 +128,7 @@ def test_decks_bias_each_polarity(tmp_path):
         assert "\n".join(cards) + "\n.temp 27\n" in text
         assert ".lib" not in text and "corners/" not in text and "parameters_res_high.spice" in text
         assert text.count("write sweep.raw") == len(tables.BODIES)
-        assert (run.folder / ".spiceinit").read_text().splitlines() == list(tables.SPICE_INIT)
+        assert text.rstrip().endswith('echo "tables: done"\n.endc\n.end')
 
 
 def test_sweep_without_ngspice_fails(tmp_path, monkeypatch):
@@ -254,7 +254,7 @@ def test_built_weak_inversion_below_slope_factor_1_2(device, corner):
 def test_built_tables_pass_the_gate(corner):
     for device in lookup.DEVICES:
         table = built(device, corner)
-        assert table.axes["L"].tolist() == list(tables.LENGTHS)
+        assert table.axes["L"].tolist() == list(tables.LENGTHS_UM)
         assert tables.check(table).breaches == []
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from artrim import cells, models, predictions
+from artrim import cells, models, ngspice, predictions
 from artrim.cli import main
 from artrim.spec import load_spec
 from netlist_cases import instances
@@ -133,8 +133,8 @@ def test_devices_have_their_sizes(found):
         assert len(matches) == 1, name
         size = sizes[matches[0]]
         assert model == f"sky130_fd_pr__{size.model}", name
-        assert parameters["L"] == cells.microns(size.length), name
-        assert parameters["W"] == cells.microns(size.width), name
+        assert parameters["L"] == cells.microns(size.length_nm), name
+        assert parameters["W"] == cells.microns(size.width_nm), name
         assert parameters["m"] == parameters["mult"] == str(size.fingers), name
         assert parameters["nf"] == "1", name
 
@@ -308,7 +308,7 @@ def test_decoder_asserts_one_line_of_each_pair_at_every_code(build, tmp_path):
     (tmp_path / "decoder.log").write_text(output)
     print(f"ngspice finished in {time.monotonic() - started:.1f} s with exit {result.returncode}", flush=True)
     assert result.returncode == 0, output
-    errors = [line for line in output.splitlines() if predictions.NGSPICE_ERROR.search(line)]
+    errors = [line for line in output.splitlines() if ngspice.ERROR.search(line)]
     assert not errors, errors[:5]
 
     # asserted below 0.2 VDD, released above 0.8 VDD, nothing between
@@ -348,7 +348,7 @@ def test_netlist_does_not_depend_on_the_working_folder(tmp_path, monkeypatch, ne
 def test_one_sizes_file_sizes_bufcore_and_the_ladder(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text(BUFCORE_SIZES.read_text() + "\n" + SIZES.read_text())
-    assert cells.load_sizes(path).find("resistor", "RZERO", "res_xhigh_po_0p35").length == 2000
+    assert cells.load_sizes(path).find("resistor", "RZERO", "res_xhigh_po_0p35").length_nm == 2000
     cells.bufcore_context(path)
     assert cells.load_ladder(path).devices["MTRIMSOURCE"] == cells.Size("pfet_01v8", 2500, 8000, 1)
 

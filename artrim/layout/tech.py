@@ -8,13 +8,15 @@ from pathlib import Path
 
 KIT = "sky130A"
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sky130A.lyp"
-GRID = 5
+GRID_NM = 5
+DATABASE_UNIT_UM = 0.001
 
 # Periphery rules of the kit's rule manual, in nm, named as there
 RULES = {
     "nwell.1": 840,        # n-well width
     "nwell.2a": 1270,      # n-well spacing
     "difftap.1": 150,      # diff and tap width
+    "difftap.2": 420,      # transistor width, diff width across a gate
     "difftap.3": 270,      # diff and tap spacing
     "difftap.8": 180,      # n-well enclosure of p+ diff
     "difftap.9": 340,      # n+ diff spacing to n-well
@@ -45,7 +47,7 @@ RULES = {
     "li.1": 170,           # li1 width
     "li.3": 170,           # li1 spacing
     "li.5": 80,            # li1 enclosure of licon, one direction
-    "li.6": 56100,         # li1 area in nm2 / 1000
+    "li.6": 56100,         # li1 area, in nm2
     "ct.1": 170,           # mcon size
     "ct.2": 190,           # mcon spacing
     "m1.1": 140,           # met1 width

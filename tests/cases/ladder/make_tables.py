@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from artrim.ladderfigures import COLUMNS, STAGE_CODES, join_code, signoff_codes, split_code, write_taps
+from artrim.taptable import COLUMNS, signoff_codes, write_taps
+from artrim.trimcode import STAGE_CODES, join_code, split_code
 
 ROOT = Path(__file__).resolve().parents[3]
 FOLDER = Path(__file__).resolve().parent

@@ -9,7 +9,7 @@ from artrim import lookup, tables
 
 SOURCE = Path("build/tables/pfet_01v8_tt.mat")
 TARGET = Path(__file__).resolve().parent / "pfet_01v8_tt_slice.mat"
-LENGTHS = (1, 2)  # um
+LENGTHS_UM = (1, 2)  # um
 GATE = (0.3, 1.1)  # V, from weak into moderate inversion
 DRAINS = (0.6, 0.8, 1.0)  # V
 
@@ -26,7 +26,7 @@ def main():
     # pick the grid
     axes = table.axes
     picked = {
-        "L": indices(axes["L"], LENGTHS),
+        "L": indices(axes["L"], LENGTHS_UM),
         "VGS": np.flatnonzero((axes["VGS"] >= GATE[0] - 1e-9) & (axes["VGS"] <= GATE[1] + 1e-9)),
         "VDS": indices(axes["VDS"], DRAINS),
         "VSB": np.arange(axes["VSB"].size),

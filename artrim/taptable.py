@@ -1,4 +1,4 @@
-"""Figures of the trim ladder's tap table."""
+"""Tap table of the trim ladder and its figures."""
 
 import csv
 import math
@@ -7,16 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
+from artrim.trimcode import CODES, STAGE_CODES, STAGES, join_code, split_code
+
 COLUMNS = ("read_mv", "code", "coarse", "fine", "finer", "tap_uv", "trim_current_na")
-STAGE_CODES = 16
-CODES = STAGE_CODES ** 3
-STAGES = ("coarse", "fine", "finer")
 FIGURES = ("step_min_uv", "cover_pct", "cover_max_pct", "jump_max_uv", "il_change_pct")
 ENDS = (0, STAGE_CODES - 1)
 SAMPLED = (0, 7, 8, 15)  # coarse and fine codes at which sign-off runs every finer code
 
 
-class LadderError(Exception):
+class TapError(Exception):
     """A tap table that the figures cannot be computed from."""
 
 
@@ -37,14 +36,6 @@ class Figure:
     where: str
 
 
-def split_code(code):
-    return code // STAGE_CODES ** 2, code // STAGE_CODES % STAGE_CODES, code % STAGE_CODES
-
-
-def join_code(coarse, fine, finer):
-    return (coarse * STAGE_CODES + fine) * STAGE_CODES + finer
-
-
 def signoff_codes():
     """The codes that sign-off runs: every coarse and fine code with the finer code at both ends, and every finer
     code at four coarse and four fine codes. They hold every cover, every boundary jump, every coarse and fine step
@@ -59,16 +50,16 @@ def _number(text, path, line, column):
     try:
         value = float(text)
     except ValueError:
-        raise LadderError(f"{path}: line {line}: {column} {text!r} is not a number") from None
+        raise TapError(f"{path}: line {line}: {column} {text!r} is not a number") from None
     if not math.isfinite(value):
-        raise LadderError(f"{path}: line {line}: {column} {text!r} is not a finite number")
+        raise TapError(f"{path}: line {line}: {column} {text!r} is not a finite number")
     return value
 
 
 def _code(text, path, line, column, end):
     value = _number(text, path, line, column)
     if value != int(value) or not 0 <= value < end:
-        raise LadderError(f"{path}: line {line}: {column} {text!r} is not a whole number from 0 to {end - 1}")
+        raise TapError(f"{path}: line {line}: {column} {text!r} is not a whole number from 0 to {end - 1}")
     return int(value)
 
 
@@ -78,11 +69,11 @@ def _rows(path):
         with open(path, newline="") as stream:
             lines = stream.read().splitlines()
     except FileNotFoundError:
-        raise LadderError(f"{path}: no such tap table") from None
+        raise TapError(f"{path}: no such tap table") from None
     except UnicodeDecodeError:
-        raise LadderError(f"{path}: not a text file") from None
+        raise TapError(f"{path}: not a text file") from None
     except OSError as error:
-        raise LadderError(f"{path}: cannot read: {error.strerror}") from None
+        raise TapError(f"{path}: cannot read: {error.strerror}") from None
     numbered = [(number, line) for number, line in enumerate(lines, start=1)
                 if line.strip() and not line.startswith("#")]
     return [(number, row) for (number, _), row in zip(numbered, csv.reader(line for _, line in numbered))]
@@ -90,11 +81,11 @@ def _rows(path):
 
 def read_taps(path, read_levels_mv=None, required=None):
     """The tap table of a ladder run, with at least the required codes (sign-off's by default) at every read
-    level, or LadderError. Codes that the run left out hold NaN."""
+    level, or TapError. Codes that the run left out hold NaN."""
     required = signoff_codes() if required is None else required
     rows = _rows(path)
     if not rows:
-        raise LadderError(f"{path}: no header line")
+        raise TapError(f"{path}: no header line")
 
     # header
     number, header = rows[0]
@@ -107,46 +98,46 @@ def read_taps(path, read_levels_mv=None, required=None):
     if extra:
         problems.append(f"has unknown column {', '.join(extra)}")
     if problems:
-        raise LadderError(f"{path}: line {number}: the header {' and '.join(problems)}")
+        raise TapError(f"{path}: line {number}: the header {' and '.join(problems)}")
     if len(set(header)) != len(header):
-        raise LadderError(f"{path}: line {number}: the header names a column twice")
+        raise TapError(f"{path}: line {number}: the header names a column twice")
     order = [header.index(name) for name in COLUMNS]
 
     # rows
     entries = {}
     for number, row in rows[1:]:
         if len(row) != len(COLUMNS):
-            raise LadderError(f"{path}: line {number}: {len(row)} fields, not {len(COLUMNS)}")
+            raise TapError(f"{path}: line {number}: {len(row)} fields, not {len(COLUMNS)}")
         fields = dict(zip(COLUMNS, (row[place].strip() for place in order)))
         level = _number(fields["read_mv"], path, number, "read_mv")
         code = _code(fields["code"], path, number, "code", CODES)
         stages = tuple(_code(fields[stage], path, number, stage, STAGE_CODES) for stage in STAGES)
         if stages != split_code(code):
-            raise LadderError(f"{path}: line {number}: code {code} is not coarse {stages[0]}, fine {stages[1]}, "
+            raise TapError(f"{path}: line {number}: code {code} is not coarse {stages[0]}, fine {stages[1]}, "
                               f"finer {stages[2]}")
         tap = _number(fields["tap_uv"], path, number, "tap_uv")
         current = _number(fields["trim_current_na"], path, number, "trim_current_na")
         if (level, code) in entries:
-            raise LadderError(f"{path}: line {number}: a second row for code {code} at {level:g} mV")
+            raise TapError(f"{path}: line {number}: a second row for code {code} at {level:g} mV")
         entries[(level, code)] = (tap, current)
 
     # every code at every read level
     found = sorted({level for level, _ in entries})
     if not found:
-        raise LadderError(f"{path}: no rows")
+        raise TapError(f"{path}: no rows")
     for level in found:
         lacking = [code for code in required if (level, code) not in entries]
         if lacking:
-            raise LadderError(f"{path}: {len(lacking)} of the {len(required)} codes that the figures need lack a row "
+            raise TapError(f"{path}: {len(lacking)} of the {len(required)} codes that the figures need lack a row "
                               f"at the {level:g} mV read, the first code {lacking[0]}")
     if read_levels_mv is not None:
         wanted = sorted(float(level) for level in read_levels_mv)
         absent = [level for level in wanted if level not in found]
         unknown = [level for level in found if level not in wanted]
         if absent:
-            raise LadderError(f"{path}: no rows at the {', '.join(f'{level:g}' for level in absent)} mV read")
+            raise TapError(f"{path}: no rows at the {', '.join(f'{level:g}' for level in absent)} mV read")
         if unknown:
-            raise LadderError(f"{path}: rows at {', '.join(f'{level:g}' for level in unknown)} mV, "
+            raise TapError(f"{path}: rows at {', '.join(f'{level:g}' for level in unknown)} mV, "
                               f"which is no read level")
     shape = (len(found), STAGE_CODES, STAGE_CODES, STAGE_CODES)
     taps, currents = np.full(shape, np.nan), np.full(shape, np.nan)
@@ -167,7 +158,7 @@ def step_min(table):
     for axis, stage in enumerate(STAGES, start=1):
         steps = np.diff(table.tap_uv, axis=axis)
         if np.all(np.isnan(steps)):
-            raise LadderError(f"{table.path}: no two neighbouring {stage} codes, so the {stage} stage has no step")
+            raise TapError(f"{table.path}: no two neighbouring {stage} codes, so the {stage} stage has no step")
         index = np.unravel_index(int(np.nanargmin(steps)), steps.shape)
         value = float(steps[index])
         if least is None or value < least.value:
@@ -198,7 +189,7 @@ def cover_ratios(table):
     found = []
     for span, step, where in ratios:
         if step == 0:
-            raise LadderError(f"{table.path}: the step above the {where} is zero, so its cover has no value")
+            raise TapError(f"{table.path}: the step above the {where} is zero, so its cover has no value")
         found.append((100 * span / step, where))
     return found
 
@@ -233,22 +224,22 @@ def _body_effect(table, body_effect, read_mv):
         if abs(float(level) - read_mv) < 1e-6:
             usable = isinstance(ratio, (int, float)) and not isinstance(ratio, bool) and math.isfinite(ratio)
             if not usable or ratio <= 0:
-                raise LadderError(f"gmb/gm {ratio!r} at the {read_mv:g} mV read is not a positive number")
+                raise TapError(f"gmb/gm {ratio!r} at the {read_mv:g} mV read is not a positive number")
             return float(ratio)
-    raise LadderError(f"no gmb/gm for the {read_mv:g} mV read of {table.path}")
+    raise TapError(f"no gmb/gm for the {read_mv:g} mV read of {table.path}")
 
 
 def il_change(table):
     """Largest change of I_L from the lowest to the highest read level over the codes, in percent."""
     if len(table.read_levels_mv) < 2:
-        raise LadderError(f"{table.path}: one read level only, so I_L has no change")
+        raise TapError(f"{table.path}: one read level only, so I_L has no change")
     low, high = table.trim_current_na[0], table.trim_current_na[-1]
     if np.any(low[~np.isnan(low)] <= 0):
-        raise LadderError(f"{table.path}: I_L at the {table.read_levels_mv[0]:g} mV read is not positive at every "
+        raise TapError(f"{table.path}: I_L at the {table.read_levels_mv[0]:g} mV read is not positive at every "
                           f"code")
     change = np.abs(high / low - 1) * 100
     if np.all(np.isnan(change)):
-        raise LadderError(f"{table.path}: no code at both read levels, so I_L has no change")
+        raise TapError(f"{table.path}: no code at both read levels, so I_L has no change")
     index = np.unravel_index(int(np.nanargmax(change)), change.shape)
     code = index[0] * STAGE_CODES ** 2 + index[1] * STAGE_CODES + index[2]
     return Figure("il_change_pct", float(change[index]),
