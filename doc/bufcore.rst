@@ -5,8 +5,9 @@ bufcore is the two-stage amplifier of trimbuf. Its first stage is a folded
 cascode around the input pair trimpair, and its second stage is a pfet_01v8
 common-source device that sources the row current, with an nfet_01v8 sink for
 its standing current. ``artrim size`` sizes it from the device tables and
-predicts what ngspice will show. This page describes the circuit, how the
-sizing works, how you run it, and how close its predictions come.
+predicts what ngspice will show. This page describes the circuit, how you run
+the sizing and how it works, the testbenches, and how close the predictions
+come.
 
 The circuit
 -----------
@@ -14,10 +15,9 @@ The circuit
 Every current in bufcore is a mirror of the 1 uA that the row's bias source
 sinks from IBIAS. IBIAS is the gate and drain of the pfet_01v8 reference
 diode, so the trim-current source of the ladder, which is drawn with the
-ladder, takes its gate from IBIAS as well. The ladder's sizing chooses that
-source, as the page Trim ladder trimladder and its sizing describes in its
-section The sizing. It carries about 51 nA at tt, which joins the tail
-current at the pair's source S.
+ladder, takes its gate from IBIAS as well. Its current joins the tail current
+at the pair's source S. The ladder's sizing chooses that source, as Trim
+ladder trimladder and its sizing describes in its section Sizing the ladder.
 
 .. list-table::
    :header-rows: 1
@@ -61,8 +61,8 @@ current at the pair's source S.
    * - Devices
      - Role
    * - MREF, MTAIL, MFEEDN, MFEEDC, MFEEDO
-     - pfet_01v8 sources of one 25/4 finger each per 0.5 uA: the reference
-       diode, the tail and the feeds of three bias diodes
+     - pfet_01v8 sources of one 25/4 finger each per 0.5 uA, which are the
+       reference diode, the tail and the feeds of three bias diodes
    * - XPAIR (trimpair)
      - the ABBA input pair, MA on INN and MB on INP
    * - MSINKA, MSINKB, MBIASN, MSINKP
@@ -90,23 +90,64 @@ that region the sink's gate-drain capacitance is about a third of its gate
 capacitance, so OUT drags the sink's gate along above a few hundred kHz. The
 extra sink current then loads OUT and halves the second stage's gain near the
 loop's crossing. MDECAP holds the sink's gate with four times the sink's own
-gate capacitance, which cuts that coupling to a fifth.
+gate capacitance, which cuts that coupling to a fifth. The figures of this
+paragraph were recorded at commit 912c22e.
 
 The sizes are in ``design/sizes.toml``, a generated file. Its ``[trim]`` table
-states what the ladder must give: the trim current, the bottom of the coarse
-span above S, and the span of body voltage.
+states what the ladder must give, which is the trim current, the bottom of the
+coarse span above S and the span of body voltage.
+
+Running the sizing
+------------------
+
+Run the sizing from the repository root after ``make tables``:
+
+.. code-block:: console
+
+   $ make size
+
+This calls ``python -m artrim size``, which prints each optimiser step, sizes
+the ladder after the amplifier, and writes ``design/sizes.toml`` and
+``design/predictions.toml``. Both files are committed. The tests size the
+design again into a temporary folder and hold the result equal to the
+committed files, so the same ``spec.toml`` and tables always give the same
+sizes.
+
+SLSQP finds the least current near where it starts, so the tool starts it
+from three fixed points and keeps the least result that meets every
+constraint. The run is the same every time.
+
+When no sizes meet every constraint, the tool writes nothing and lists, for
+each constraint that it misses at the optimiser's best point, the worst case
+and its value. A ``spec.toml`` that caps the quiescent current at 5 uA, for
+example, ends with this report, as recorded at commit e244517::
+
+   artrim: no sizes meet every constraint; at the optimiser's best point these bind:
+     quiescent current at sf 1.8 V no_load 300 mV: 8.512 uA, needs <= 5 uA
+     phase margin at ff 1.62 V all_hrs 50 mV: 54.93 deg, needs >= 63 deg
+     folded current share at fs 1.98 V all_lrs 50 mV: 0.2324 , needs >= 0.25
+
+``design/predictions.toml`` holds a ``[[point]]`` for every corner, supply of
+1.62 V, 1.8 V and 1.98 V, load case and read level, with the loop gain, the
+unity-gain frequency, the phase margin and gmb/gm. ``[[offset]]`` gives the
+sigma and span of each corner, ``[[drift]]`` the drift terms, the tail
+current and the all-HRS gains of each corner and supply, and ``[[current]]``
+the quiescent current of each corner and read level, branch by branch. The
+``[ladder]``, ``[[ladder_point]]`` and ``[[ladder_leak]]`` tables hold the
+ladder's predictions, which Trim ladder trimladder and its sizing describes.
 
 How the sizing works
 --------------------
 
 The sizing follows the gm/ID method. Each device role has a length and a
-current density, chosen once for what the role needs, and the optimiser sets
-five quantities: the tail current, the folded current, the output sink's
+current density, chosen once for what the role needs. The optimiser sets five
+quantities, which are the tail current, the folded current, the output sink's
 current at the 300 mV read, the Miller capacitance, and the nulling resistance
-as a multiple of 1/gm2 at the phase-margin design case, the all-HRS load at the
-50 mV read. Every other width follows from a current and its density. Every ratio (gm/ID, gds/ID, gmb/gm,
-the capacitances per width, VGS) comes from the tables of the corner, read
-along VGS and interpolated between the tables' grid points of VDS and VSB.
+as a multiple of 1/gm2 at the phase-margin design case, the all-HRS load at
+the 50 mV read. Every other width follows from a current and its density.
+Every ratio (gm/ID, gds/ID, gmb/gm, the capacitances per width, VGS) comes
+from the tables of the corner, read along VGS and interpolated between the
+tables' grid points of VDS and VSB.
 
 For each corner of ``spec.toml`` and each supply of 1.62 V and 1.98 V, at
 both read levels and with both load cases, the tool solves the bias point of
@@ -138,7 +179,7 @@ the whole amplifier from the tables and evaluates the equations below.
        the mirror add their poles. The predicted unity-gain frequency and
        phase margin come from this response.
    * - Offset sigma
-     - the kit's threshold mismatch of the input pair, the sinks and the
+     - the PDK's threshold mismatch of the input pair, the sinks and the
        mirror load, each referred to the input by its gm over gm1
    * - Offset drift
      - at a 5 mV trim, the change of gm1 between the read levels times the
@@ -147,7 +188,7 @@ the whole amplifier from the tables and evaluates the equations below.
        gains
 
 The optimiser is SciPy's SLSQP. It minimises the quiescent current at tt and
-1.8 V, the larger of the two read levels, under these constraints:
+1.8 V, the larger of the two read levels, under the constraints in the table.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +213,8 @@ The optimiser is SciPy's SLSQP. It minimises the quiescent current at tt and
    * - Folded current at least a quarter of the sink current
      - every condition
 
-The rows of the specification set no speed and no untrimmed offset, so
-``spec.toml`` gives the sizing two design targets in its ``[design]`` table:
+The specification rows set no speed and no untrimmed offset, so
+``spec.toml`` gives the sizing two design targets in its ``[design]`` table,
 a unity-gain frequency of at least 1.5 MHz and an offset sigma of at most
 2 mV. The sigma target is the plan's estimate of the untrimmed offset, for
 which the ladder's span and steps are drawn. The plan's loop budget gave
@@ -182,14 +223,23 @@ quiescent current with almost nothing to spare on the schematic, so the
 target was set at 1.5 MHz to leave room for the layout. Without either target
 the least current would be a first stage of a few hundred nanoamperes.
 
-The phase margin keeps 8 degrees above the row. On the schematic the loop's
+The phase margin keeps 8 degrees above the phase_margin specification row. On the schematic the loop's
 small model reads 2 to 4 degrees above ngspice, from capacitances that it
 leaves out, and the layout adds wiring. The nulling resistor stays between
 1/gm2 and 1.5/gm2 of the design case. A larger resistor puts its zero below
 the output pole, where the small model no longer holds. A trial that allowed
 three times 1/gm2 came out at 8.4 uA. In sign-off its phase margin was
 44 degrees at ss and 1.62 V, and at tt the model read the phase margin
-31 degrees too high with the all-LRS load at the 300 mV read.
+31 degrees too high with the all-LRS load at the 300 mV read. This trial and
+the 2 to 4 degrees above were recorded at commit 912c22e.
+
+The tool books the nulling resistor with the same res_xhigh_po model as the
+ladder, at the model's nominal temperature of 25 C. Before commit e902cd0 the
+amplifier kept its own copy of the formula, with the head resistance rounded
+to 111.95 Ohm where the model gives 111.948 Ohm. The exact value sent the
+optimiser along another path, 37 steps in place of 34, and moved one phase
+margin in the fifth digit, 98.774 degrees in place of 98.773 at ss, 1.62 V,
+the all-LRS load and the 50 mV read. Every size stayed the same.
 
 The trim span covers 4.5 sigma of the predicted offset each way at every
 corner, and at least the trim_range row's 5 mV, divided by gmb/gm of the
@@ -198,7 +248,7 @@ trimmed device. The tool keeps the largest over the corners.
 The tail and the input pair come in whole fingers, so the tool optimises
 twice. The first run is continuous. It then fixes the tail on whole 0.5 uA
 fingers and the pair on a multiple of four 10 um fingers, and optimises the
-other three quantities again. Last, it rounds every size onto the kit's
+other three quantities again. Last, it rounds every size onto the PDK's
 5 nm grid and evaluates the rounded design at every corner and supply, with
 the span settled. The optimiser keeps a small slack on every constraint so
 that the rounding does not break one.
@@ -213,51 +263,17 @@ come from this evaluation.
 The tables hold no junction capacitance, so the tool adds one drain or
 source diffusion per device on each node, at 0.57 fF per um of finger for
 nfet_01v8 and 0.48 fF for pfet_01v8. These are ngspice 45's figures at tt and
-0.3 V of reverse bias, with the schematic's default junction areas.
-
-Running the sizing
-------------------
-
-Run it from the repository root after ``make tables``:
-
-.. code-block:: console
-
-   $ make size
-
-This calls ``python -m artrim size``, which prints each optimiser step and
-writes ``design/sizes.toml`` and ``design/predictions.toml``. Both files are
-committed. The tests size the amplifier again into a temporary folder and
-hold the result equal to the committed files, so the same ``spec.toml`` and
-tables always give the same sizes.
-
-SLSQP finds the least current near where it starts, so the tool starts it
-from three fixed points and keeps the least result that meets every
-constraint. The run is the same every time.
-
-When no sizes meet every constraint, the tool writes nothing and lists, for
-each constraint that it misses at the optimiser's best point, the worst case
-and its value. A ``spec.toml`` that caps the quiescent current at 5 uA, for
-example, ends with this report::
-
-   artrim: no sizes meet every constraint; at the optimiser's best point these bind:
-     quiescent current at sf 1.8 V no_load 300 mV: 8.512 uA, needs <= 5 uA
-     phase margin at ff 1.62 V all_hrs 50 mV: 54.93 deg, needs >= 63 deg
-     folded current share at fs 1.98 V all_lrs 50 mV: 0.2324 , needs >= 0.25
-
-``design/predictions.toml`` holds a ``[[point]]`` for every corner, supply of
-1.62 V, 1.8 V and 1.98 V, load case and read level, with the loop gain, the
-unity-gain frequency, the phase margin and gmb/gm. ``[[offset]]`` gives the
-sigma and span of each corner, ``[[drift]]`` the drift terms, the tail
-current and the all-HRS gains of each corner and supply, and ``[[current]]``
-the quiescent current of each corner and read level, branch by branch.
+0.3 V of reverse bias, with the schematic's default junction areas, as
+recorded at commit 912c22e.
 
 Testbenches
 -----------
 
-``make benches`` writes two testbenches from the sizes into
-``build/benches/``. Both stand in for the ladder with a pfet_01v8 trim-current
-source of the sizes' ``[trim]`` current and an ideal resistor string from its
-drain to TAIL, with TRIM and TRIMREF at the middle of the span.
+Run ``make benches`` to write the two testbenches of bufcore from the sizes
+into ``build/benches/``. Both stand in for the ladder with a pfet_01v8
+trim-current source of the sizes' ``[trim]`` current and an ideal resistor
+string from its drain to TAIL, with TRIM and TRIMREF at the middle of the
+span.
 
 .. list-table::
    :header-rows: 1
@@ -276,21 +292,23 @@ drain to TAIL, with TRIM and TRIMREF at the middle of the span.
        are in it.
 
 Sign-off runs both at every corner, the loop at 1.62 V and 1.98 V and the
-supply at 1.8 V. Their rows wait on the pending list until the whole block is
-laid out.
+supply at 1.8 V. Their specification rows wait on the pending list until the
+whole block is laid out.
 
 Results
 -------
 
 The sizes, the predictions, the prediction check and the drift and sigma
 comparisons, and the schematic figures of sign-off in this section come from
-the working tree of 2026-12-20 that became the commit adding the trim ladder.
+the working tree that became commit 411e0d1, which added the trim ladder.
 The sizing ran there as ``python -m artrim size``, the prediction check as
 ``python -m artrim check-predictions`` on netlists of those sizes, the drift
 and sigma comparisons as the tests in ``tests/test_sizing_simulated.py``, and
 sign-off as ``signoff run signoff/trimbuf.toml``. The run times of
 ``.ci/run`` come from commit 912c22e and the commit after it, which changed
-no figure. All ran with ngspice 45 on this machine's 8 cores.
+no figure. All ran with ngspice 45 on this machine's 8 cores. The sizing
+within ``.ci/run`` at commit bb22b81 wrote the same sizes and predictions
+again, and its sign-off gave the same schematic figures.
 
 .. list-table:: The sizes at a glance
    :header-rows: 1
@@ -312,14 +330,15 @@ no figure. All ran with ngspice 45 on this machine's 8 cores.
    * - Offset sigma, coarse span
      - 1.36 mV at tt, 44.7 mV of body voltage
    * - What binds
-     - the phase margin at ff, 1.62 V, all-HRS and the 300 mV read; the
-       Miller capacitor at the largest that one cap_mim_m3_1 draws; the
+     - the phase margin at ff, 1.62 V, all-HRS and the 300 mV read, the
+       Miller capacitor at the largest that one cap_mim_m3_1 draws, and the
        nulling resistor at 1.5/gm2
 
 The sizing took 133 s, the ladder's sizing included, and 218 evaluations of
 the amplifier at every corner and supply.
 
-The prediction check at tt and 1.8 V:
+To repeat the prediction check, run ``make check-predictions``. Its results
+at tt and 1.8 V are these.
 
 .. list-table::
    :header-rows: 1
@@ -389,8 +408,8 @@ The prediction check at tt and 1.8 V:
 The check shows the phase margin without a bound. It read 0.02 to 1.21
 degrees above ngspice in the four cases.
 
-The drift terms at sf and 1.62 V, where the amplifier's share is largest at
-17.4 uV of the 60 uV it may take:
+The table gives the drift terms at sf and 1.62 V, where the amplifier's share
+is largest at 17.4 uV of the 60 uV it may take.
 
 .. list-table::
    :header-rows: 1
@@ -418,12 +437,12 @@ The drift terms at sf and 1.62 V, where the amplifier's share is largest at
      - -2.5 % as a ratio
 
 The test compares these within 25 %. Forty bufcore instances in one deck at
-tt with the kit's mismatch and seed 1 give a sample sigma of 1.210 mV about a
+tt with the PDK's mismatch and seed 1 give a sample sigma of 1.210 mV about a
 mean of -0.60 mV, against the predicted 1.356 mV, 12.0 % above.
 
-Sign-off holds the schematic of bufcore to three rows at every corner, the
-loop at 1.62 V and 1.98 V and the supply at 1.8 V. Their rows stay open until
-the block is laid out.
+Sign-off holds the schematic of bufcore to three specification rows at every
+corner, the loop at 1.62 V and 1.98 V and the supply at 1.8 V. The rows stay
+open until the block is laid out.
 
 .. list-table::
    :header-rows: 1
@@ -463,15 +482,15 @@ which added only tests.
 What the model leaves out
 -------------------------
 
-The tables come from fingers of 10 um, the widest of the kit's model bins.
+The tables come from fingers of 10 um, the widest of the PDK's model bins.
 Every device finger is 7 um or more, inside that bin, except the nfet_01v8
 cascode bias diode MBIASC, whose 0.42/8 um device needs a current density
 that a wider finger cannot reach at 0.5 uA. In the narrow bin its VGS is up
 to about 30 mV higher, so the sink drains sit about that much above the
-predicted 0.25 V, 0.280 V at tt in ngspice. The sizing's saturation
-margins of 50 mV cover it.
+predicted 0.25 V, at 0.280 V at tt in ngspice, as recorded at commit
+e244517. The sizing's saturation margins of 50 mV cover it.
 
 The phase margin of the small model leaves out the tail node, the bodies of
 the input pair and the resistor's own capacitance. On the schematic it read up
-to 1.2 degrees high at tt. The 8 degrees that the sizing keeps above the row
-also stand for the layout's wiring.
+to 1.2 degrees high at tt. The 8 degrees that the sizing keeps above the
+phase_margin specification row also stand for the layout's wiring.

@@ -3,9 +3,10 @@ Design review findings
 
 This page keeps the result of the review of the trimbuf plan. For each finding
 the table gives the case that fails, how serious it is, what was changed in the
-plan (or why nothing was), and the testbench row or test that will show that
-the change holds. You can use it to trace a sign-off row or a planted fault
-back to the case it guards, and to see which findings are still open.
+plan (or why nothing was), and the specification row or test that will show
+that the change holds. You can use it to trace a specification row or a
+planted fault back to the case it guards, and to see which findings are still
+open.
 
 Findings DR1 to DR12 keep the numbers of the Design review of the trimbuf plan.
 R2-1 is a case from a later review of the same plan. R3-1 to R3-5 come from
@@ -14,12 +15,15 @@ its fourth, the review of the changes after the sized design was measured.
 
 The device tables, the input pair cell trimpair, the test row nfetrow and the
 test that holds spec.toml equal to the locked limits are built. The
-constraints of the sizing step, the loop and supply benches and a test of the
-predicted drift terms against ngspice come with the same change as the
-entries R3-1 to R3-5, and the entries that they cover name them. The ladder
-sizing, the cell trimladder and its ladder bench with two goals cover DR1,
-DR12 and R3-4. Everything else that an entry names is marked as not built
-yet.
+constraints of the sizing step, the loop and supply testbenches and a test of
+the predicted drift terms against ngspice came with the entries R3-1 to R3-5,
+and the entries that they cover name them. The ladder sizing, the cell
+trimladder and its ladder testbench with two goals cover DR1, DR12, R3-4 and
+R3-5, and the ladder's share of the drift in R2-1 and R3-1. The ladder sizing
+chooses the trim-current source and holds the change of I_L between the read
+levels to 1.2 % and the source's headroom at every corner and supply, as Trim
+ladder trimladder and its sizing shows in its section Constraints. Everything
+else that an entry names is marked as not built yet.
 
 Findings
 --------
@@ -49,8 +53,8 @@ Findings
      - The ladder sizing, which sizes every overlap segment for a cover of at
        least 100 % at 4 sigma of res_xhigh_po mismatch with the loading and
        the switches counted. The ladder_cover and ladder_monotonic rows of
-       the ladder bench on trimladder at every corner, both supplies and both
-       read levels, at schematic level. The search_step row of the cal bench
+       the ladder testbench on trimladder at every corner, both supplies and both
+       read levels, at schematic level. The search_step row of the cal testbench
        is not built yet.
    * - DR2
      - A step figure that compares the chosen code only with the code below it
@@ -63,7 +67,7 @@ Findings
        two neighbours, and over the lower and upper boundaries of the chosen
        coarse and fine codes. The search records a non-monotonic stage in its
        report and still prints its figures.
-     - Not built yet. The search_step row of the cal bench, and both entries
+     - Not built yet. The search_step row of the cal testbench, and both entries
        of the coarse_outputs_swapped fault.
    * - DR3
      - residual_offset at every corner, when the search reads a second ladder
@@ -75,7 +79,7 @@ Findings
        V(TRIM) minus V(TRIMREF) with the forcing source opened. The table of
        the stand-alone ladder only seeds the search and is kept in the report
        as the prediction.
-     - Not built yet. The residual_offset row of the cal bench, 40 samples at
+     - Not built yet. The residual_offset row of the cal testbench, 40 samples at
        each of five corners, and the 400-sample Monte Carlo target.
    * - DR4
      - residual_offset in any sample with a real offset. The forcing current
@@ -86,16 +90,16 @@ Findings
      - The sweep is read against V(TRIM) minus V(TRIMREF), both probed. It is
        repeated over a narrow range with the code set near the first
        crossing, where the forcing current is small.
-     - Not built yet. The residual_offset row of the cal bench, and a unit
+     - Not built yet. The residual_offset row of the cal testbench, and a unit
        test of the crossing on a recorded sweep.
    * - DR5
      - The body_tap_to_vdd fault, which must fail trim_range. Its layout fails
-       LVS, so sign-off lets the benches probe labelled nets only, and S and
+       LVS, so sign-off lets the testbenches probe labelled nets only, and S and
        the reference body were internal nets. The probe error voids the run
        instead of failing the row.
      - Serious
      - TAIL, TRIMREF and TRIM are ports, labelled on metal in the top cell.
-       The benches and the search probe ports only. The layout check fails
+       The testbenches and the search probe ports only. The layout check fails
        when one of these labels is missing.
      - Not built yet. Both entries of the body_tap_to_vdd fault, and the
        tests of the layout check.
@@ -112,7 +116,7 @@ Findings
      - The sizing step holds the phase margin 8 degrees above the row for
        both loads at both read levels, at every corner and both supplies,
        and sizes the nulling resistor between 1/gm2 and 1.5/gm2 of the
-       all-HRS load at the 50 mV read. The loop bench prints the least phase margin at schematic
+       all-HRS load at the 50 mV read. The loop testbench prints the least phase margin at schematic
        level. Not built yet are the phase_margin row on the laid-out block
        and the miller_cap_quarter fault.
    * - DR7
@@ -137,13 +141,13 @@ Findings
      - Serious, open
      - The budget is 60 minutes on the machine that CI runs on, 8 cores
        today, with 25 minutes as the aim there. On 2 cores the time is
-       measured and stated. The ladder bench solves 512 operating points a
+       measured and stated. The ladder testbench solves 512 operating points a
        run instead of 1,472, the project's own runs load only the continuous
-       models, and the tests run on every core. The cal bench is planned from
+       models, and the tests run on every core. The cal testbench is planned from
        one calibration-like run, timed now, in `CI time`_ below.
      - The CI run time recorded by every landing, and the times of every
-       step, bench and fault in `CI time`_. The 2-core case stays open,
-       because the cal bench alone, with its two fault entries, is estimated
+       step, testbench and fault in `CI time`_. The 2-core case stays open,
+       because the cal testbench alone, with its two fault entries, is estimated
        at 36 to 64 minutes on 8 cores and two to four hours on 2 cores.
    * - DR9
      - Sign-off fails a figure that meets a lone maximum only by its sign. A
@@ -151,9 +155,9 @@ Findings
        large residual of the other. forward_mv is negative in a sound design.
      - Serious for residual_uv, minor for forward_mv
      - residual_uv and step_uv are printed as magnitudes. forward_mv stays
-       signed and is listed in as_printed of the trim bench.
+       signed and is listed in as_printed of the trim testbench.
      - Not built yet. The residual_offset and search_step rows of the cal
-       bench, and the junction_bias row of the trim bench.
+       testbench, and the junction_bias row of the trim testbench.
    * - DR10
      - The calibration condition was not stated. OUT minus INP also holds the
        finite-gain error V_read / (1 + A), which grows with the read level.
@@ -162,7 +166,7 @@ Findings
        second residual at the 300 mV read with the same load, and R3-2 books
        the change of the finite-gain error between the read levels in the
        drift budget.
-     - Not built yet. The residual_offset row of the cal bench, and the
+     - Not built yet. The residual_offset row of the cal testbench, and the
        datasheet, which will state the condition.
    * - DR11
      - At the low resistor corner the trim reaches about +/-6.9 mV, against
@@ -170,16 +174,18 @@ Findings
      - Minor
      - The sizing sets the coarse span to cover 4.5 sigma of the predicted
        offset at every corner.
-     - Not built yet. The trim_range row of the trim bench, and the
-       400-sample Monte Carlo target.
+     - The sizing step, which sets the span to 4.5 sigma of the predicted
+       offset, and at least the trim_range row, at every corner. Not built
+       yet are the trim_range row of the trim testbench and the 400-sample
+       Monte Carlo target.
    * - DR12
      - The tree switches have about twice the resistance at the 50 mV read
-       as at the 300 mV read. A ladder bench at one S level misses the worst
+       as at the 300 mV read. A ladder testbench at one S level misses the worst
        cover.
      - Minor
-     - The ladder bench holds the bottom of the ladder at the S voltage of
+     - The ladder testbench holds the bottom of the ladder at the S voltage of
        each read level.
-     - The ladder bench holds S at the pair's predicted source voltage at
+     - The ladder testbench holds S at the pair's predicted source voltage at
        both read levels, for each corner and supply. Its ladder_cover and
        ladder_monotonic rows pass at schematic level.
    * - R2-1
@@ -188,18 +194,20 @@ Findings
        between the two, and the body trim falls with I_L. The case holds, as
        shown in `Trim current across the read levels`_.
      - Serious
-     - After the search, the cal bench simulates the residual with the chosen
+     - After the search, the cal testbench simulates the residual with the chosen
        code and the all-HRS load at both read levels, and prints the larger
        magnitude as residual_uv. The drift budget of R3-1 replaces the
        earlier 2 % rule for I_L. At a 5 mV trim and at every corner, the
        amplifier's share of the drift between the read levels stays within
        60 uV, and I_L, the ladder's share, changes by at most 1.2 %. The
        worst corner for the height of S is sf, not ss.
-     - The sizing step holds the amplifier's share at every corner, and
-       holds the change of I_L to 1.2 % with a trim-current source of its
-       own choosing below the whole span. Not built yet are the ladder
-       sizing, which chooses the source that the ladder draws, and the
-       residual_offset row of the cal bench, taken at both read levels.
+     - The sizing step holds the amplifier's share at every corner. The
+       ladder sizing chooses the trim-current source that the ladder draws,
+       with the top of the whole span at least 100 mV below VDD, and holds
+       the change of I_L between the read levels to 1.2 % at every corner
+       and supply. The goal il_change_pct of the ladder testbench checks it
+       in sign-off. Not built yet is the residual_offset row of the cal
+       testbench, taken at both read levels.
    * - R3-1
      - A 5.0 mV sample at sf and 1.62 V with the all-HRS load, 1.3 mV of it
        from the pair and 3.7 mV from the folded-cascode devices. From the
@@ -219,10 +227,12 @@ Findings
        (see `Trim current across the read levels`_).
      - The amplifier's share is a constraint of the sizing step at every
        corner, and a test compares the predicted drift terms with ngspice
-       at sf and 1.62 V. Not built yet are the ladder's share in the ladder
-       sizing, the drift split of the search, the residual_offset row of the
-       cal bench at both read levels over 40 samples at five corners, and
-       the 400-sample Monte Carlo target.
+       at sf and 1.62 V. The ladder's share, the change of I_L within 1.2 %,
+       is a constraint of the ladder sizing at every corner and supply, and
+       the ladder testbench's goal il_change_pct. Not built yet are the drift
+       split of the search, the residual_offset row of the cal testbench at
+       both read levels over 40 samples at five corners, and the 400-sample
+       Monte Carlo target.
    * - R3-2
      - The all-HRS load at the 50 mV read at tt and 1.8 V. At a 50 mV drain
        the output sink is in triode, 184 uS for a 10/1 sink at 12 uA, so
@@ -234,12 +244,12 @@ Findings
      - Serious
      - The plan drops its 80 dB rule. The sizing books the finite-gain term
        from the all-HRS loop gain at each read level, inside the amplifier's
-       share of the drift budget of R3-1. The loop bench prints the all-HRS
+       share of the drift budget of R3-1. The loop testbench prints the all-HRS
        gain at both read levels.
-     - The loop bench, which prints the all-HRS loop gain at the 50 mV and
+     - The loop testbench, which prints the all-HRS loop gain at the 50 mV and
        at the 300 mV read as figures of its own. The sizing step books the
        finite-gain term from these gains in the amplifier's share. Not built
-       yet is the residual_offset row of the cal bench.
+       yet is the residual_offset row of the cal testbench.
    * - R3-3
      - No load at tt, 1.8 V and the 300 mV read. A sink biased for 12 uA at
        a 50 mV drain leaves triode at 300 mV and carries 34.8 uA as a 4/1,
@@ -249,10 +259,10 @@ Findings
      - Either a replica whose drain follows the output holds the sink
        current equal at both read levels, or the sink is sized in weak
        inversion and its current at the 300 mV read is booked. The supply
-       bench prints the larger quiescent current of the two read levels.
+       testbench prints the larger quiescent current of the two read levels.
      - The sizing step holds the quiescent current of buffer and ladder to
        30 uA at 1.8 V at both read levels, with the output sink booked at
-       its larger current. The supply bench prints iq_ua as the larger of
+       its larger current. The supply testbench prints iq_ua as the larger of
        the two read levels. The quiescent_current row also needs the whole
        block, which is not built yet.
    * - R3-4
@@ -267,16 +277,16 @@ Findings
      - The jump across a coarse boundary stays within 40 uV input-referred
        at every corner. The upper edge of the window then follows each
        corner's coarse step, and the sizing chooses the split of the 12 bits
-       over the stages. The ladder bench prints cover_max_pct and
+       over the stages. The ladder testbench prints cover_max_pct and
        jump_max_uv, each against a goal. The drift budget of R3-1 replaces
        the rule for I_L.
      - The ladder sizing holds the jump within 40 uV at every corner and
        within the 50 uV of search_step at 4 sigma of overlap mismatch, and
-       keeps the 4/4/4 split because it meets both. The ladder bench prints
+       keeps the 4/4/4 split because it meets both. The ladder testbench prints
        cover_max_pct and jump_max_uv, and the goal jump_max_uv at most 40
        gates at every corner and both supplies. The goal il_change_pct at
        most 1.2 holds the ladder's share of the drift budget. The
-       search_step row of the cal bench is not built yet.
+       search_step row of the cal testbench is not built yet.
    * - R3-5
      - The headroom deck ran at ss, but S is highest at sf. At sf, 1.62 V
        and the 300 mV read, S is 1.357 V, 0.05 V above ss. A 16/4 mirror
@@ -287,22 +297,22 @@ Findings
        headroom deck runs at sf, and this page gives the drift budget in
        place of the 2 % rule.
      - The constraints of the sizing step at every corner and both
-       supplies, which include the headroom of the tail and of the
-       trim-current source at sf, 1.62 V and the 300 mV read. The sf run of
-       the headroom deck in `Trim current across the read levels`_. Not
-       built yet is the 1.2 % limit on I_L in the ladder sizing, which
-       chooses the source that the ladder draws.
+       supplies, which include the headroom of the tail. The constraints of
+       the ladder sizing at every corner and both supplies, which include
+       the headroom of the trim-current source at both read levels and the
+       1.2 % limit on the change of I_L, sf and 1.62 V among them. The sf
+       run of the headroom deck in `Trim current across the read levels`_.
    * - R4-4
      - CI on 2 cores. Sign-off was taken to load the whole library section,
        7.8 s, for every run. The calibration rows and their fault entries ask
        for about 600 runs, 39 minutes of loading alone on 2 cores, and with
-       the other benches, the tests and a ladder bench cut to a tenth, about
+       the other testbenches, the tests and a ladder testbench cut to a tenth, about
        66 minutes on 2 cores before any analysis.
      - Serious
      - The budget is 60 minutes on the machine that CI runs on, 8 cores
        today, with 25 minutes as the aim there, and the 2-core time is
        measured and stated. The project's own runs load only the continuous
-       models. One calibration-like run is timed before the cal bench is
+       models. One calibration-like run is timed before the cal testbench is
        built.
      - The measurements in `CI time`_. Sign-off's header includes the
        section's files directly and loads in 0.2 s to 0.4 s. The 7.7 s is
@@ -310,7 +320,7 @@ Findings
        project's own decks used. Loading is therefore no part of the budget.
        The cost is the operating point. One of the whole block after a code
        change takes 700 to 1,000 Newton iterations from scratch, so the cal
-       bench still cannot fit 60 minutes on 2 cores.
+       testbench still cannot fit 60 minutes on 2 cores.
 
 
 Trim current across the read levels
@@ -371,7 +381,7 @@ each with a 1 uA reference branch, drive a string top that an ideal source
 holds at a fixed height above S. The deck sweeps the gate over the two read
 levels, first with the string top 80 mV above S and then 111 mV above S.
 It runs in one ngspice process with one thread and loads the models once. Set
-PDK_ROOT to the kit's location and run it from the repository root:
+PDK_ROOT to the PDK's location and run it from the repository root:
 
 .. code-block:: console
 
@@ -447,8 +457,9 @@ setting below, loses 1.53 % at sf. The second height is the 20 mV bottom plus
 the 91 mV coarse span that 4.5 sigma of offset takes at the high resistor
 corner (DR11 and R3-4). The sf corner has nominal resistors, so this height is
 harsher than sf itself. There only the 128/4 mirror stays within 1.2 %. The
-span and the mirror size are outputs of the ladder sizing, which must check
-the ladder's share at the span it picks. The deck includes no mismatch.
+span comes from the sizing of the amplifier, and the ladder sizing chooses the
+trim-current source and holds the ladder's share at that span. The deck
+includes no mismatch.
 
 The third review round measured S at 1.357 V at the 300 mV read and a fall of
 1.19 % for a 16/4 mirror at sf with its own decks. The figures above lie
@@ -505,7 +516,7 @@ CI time
 -------
 
 This section measures what CI spends its time on, for DR8 and R4-4, and plans
-the benches that are still to come.
+the testbenches that are still to come.
 
 Model loads
 ~~~~~~~~~~~
@@ -514,7 +525,7 @@ Sign-off writes a corner's library section out as ``.param`` and
 ``.include`` cards with whole paths, legacy discrete models included, and a
 run with that header loads in 0.2 s to 0.4 s at ss, with or without
 mismatch. A deck that selects the same section with ``.lib`` takes 7.7 s to
-8.9 s, because ngspice reads the kit's combined library to select it. Only the
+8.9 s, because ngspice reads the PDK's combined library to select it. Only the
 project's own decks did that. They now take their cards from
 ``artrim.models``, which writes out the continuous part of the section and the
 fixed-width resistors, and load in about 0.1 s. ``tests/test_model_cards.py``
@@ -524,23 +535,24 @@ with these cards to the full section's at every corner, to ten digits.
 The table sweep keeps one ngspice run per device, corner and length. One run
 per device and corner, looping over the lengths, took as long on 2 cores
 (176.7 s against 175.5 s), and the tables of both equal those of the full
-section at every point.
+section at every point. The times of this subsection were recorded at commit
+bb22b81.
 
-Where the ladder bench's iterations go
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Where the ladder testbench's iterations go
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the kit's compatibility mode ngspice runs its whole operating-point search
-at every point of a DC sweep, so every code of the ladder bench of commit
+In the PDK's compatibility mode ngspice runs its whole operating-point search
+at every point of a DC sweep, so every code of the ladder testbench of commit
 411e0d1 was solved from scratch. That took 26 to 36 Newton iterations of
 2.5 ms to 4 ms each on trimladder, where a point that changes nothing would
-take 2 to 4. About one point in 50 landed on a false solution of the kit's
+take 2 to 4. About one point in 50 landed on a false solution of the PDK's
 resistor model and was solved again in small steps, each of them from
-scratch too, which took more than the rest of the run at some corners. Per iteration, the
-221 BSIM4 devices and the 88 res_xhigh_po segments, whose voltage
-coefficients ngspice evaluates as behavioural sources, take about equal
-shares.
+scratch too, which took more than the rest of the run at some corners. Per
+iteration, the 221 BSIM4 devices and the 88 res_xhigh_po segments, whose
+voltage coefficients ngspice evaluates as behavioural sources, take about
+equal shares. These figures were recorded at commit bb22b81.
 
-The bench now reads the 16 finer taps of a coarse and fine pair in one
+The testbench now reads the 16 finer taps of a coarse and fine pair in one
 operating point, 512 points a run instead of 1,472, and holds TRIM to its tap
 at every point. The ways of cutting the cost below were tried and are not
 used.
@@ -552,11 +564,12 @@ used.
   1.98 V, though, such a point can settle with a pass gate of a fine tree
   microvolts away from its state at the solution, 11 uV on FLOW at tt, and
   no check at the point shows it. At sf and 1.62 V such a sweep gave a least
-  cover of 101.16 % where the sweep from scratch gives 101.36 %. Solving each code twice or three times along that path does not cure
-  it. The bench uses the path only to solve again, from scratch and then from
+  cover of 101.16 % where the sweep from scratch gives 101.36 %. Solving
+  each code twice or three times along that path does not cure it. The
+  testbench uses the path only to solve again, from scratch and then from
   their own solution, the points that miss its checks.
-- Holding every net of the cell at its solution through bench sources, then
-  releasing them, still cost about 20 iterations at the release. The
+- Holding every net of the cell at its solution through testbench sources,
+  then releasing them, still cost about 20 iterations at the release. The
   devices' limiting and ngspice's extrapolation of their voltages from the
   two points before set the count, not the starting point.
 - A reltol of 1e-6 holds the taps tighter but stalled Newton at fs, and 3e-7
@@ -578,21 +591,23 @@ used.
   a point took 184 iterations with five solutions and 148 with two, so most
   of its cost is the first solution, from scratch.
 
-These were measured on the decks of the bench at commit ae4b8e6, and at sf
-and 1.98 V on those of the CI run of commit bb22b81. A profile of the sweep at
-tt and 1.62 V puts about a quarter of ngspice's time in one function that
-dispatches on the node types of an expression. The resistor bodies of the
-kit's res_xhigh_po model evaluate their voltage coefficients as such
-expressions, 88 of them, and so do the bench's 13 code and level sources. The
-bench does not change the cell's resistors.
+The first five ways were recorded at commit bb22b81. The last three were
+measured on the decks of the testbench at commit ae4b8e6, and at sf and
+1.98 V on those of the CI run of commit bb22b81. A profile of the sweep at tt
+and 1.62 V, recorded at commit 5cc7721, puts about a quarter of ngspice's
+time in one function that dispatches on the node types of an expression. The
+resistor bodies of the PDK's res_xhigh_po model evaluate their voltage
+coefficients as such expressions, 88 of them, and so do the testbench's 13
+code and level sources. The testbench does not change the cell's resistors.
 
 ``iterations_per_point`` of the sign-off run at eef394d is 30 to 41, and 97 at
 sf and 1.98 V, where 178 of the 512 points of the sweep from scratch miss the
-checks and the bench solves them again.
+checks and the testbench solves them again.
 
-Side by side on one core each, at 1.62 V, the bench took 0.112 of the CPU
-time of the bench of commit 411e0d1 at tt and 0.097 at fs, as the ladder guide
-shows. Within the runs of CI below, eight or two runs side by side, its ten
+Side by side on one core each, at 1.62 V, the testbench took 0.112 of the CPU
+time of the testbench of commit 411e0d1 at tt and 0.097 at fs, as Trim ladder
+trimladder and its sizing shows in its section Against the testbench of 1,472
+operating points. Within the runs of CI below, eight or two runs side by side, its ten
 runs took 0.285 of the earlier ten's time on 8 cores (1,088 s against
 3,818 s) and 0.286 on 2 cores (1,016 s against 3,550 s). The tenth that the
 cut aimed at is reached at fs only.
@@ -608,82 +623,94 @@ times.
 
 .. list-table:: Times of ``.ci/run``, in seconds of wall time
    :header-rows: 1
-   :widths: 36 16 16 16 16
+   :widths: 30 14 14 14 14 14
 
    * - Step
      - 411e0d1, 8 cores
      - 411e0d1, 2 cores
      - eef394d, 8 cores
      - afb8709, 2 cores
+     - bb22b81, 8 cores
    * - Package install into a new environment
      - 49
      - not timed
      - 45
      - 49
+     - 58
    * - Table sweep, 80 ngspice runs
      - 162
      - 421
      - 65
      - 217
+     - 82
    * - Sizing
      - 143
      - 195
      - 96
      - 167
+     - 142
    * - Tests
      - 623, one after another
      - 611, one after another
      - 159, eight side by side
      - 487, two side by side
-   * - Sign-off: lock, drc, lvs and pex
+     - 303, eight side by side
+   * - Sign-off checks lock, drc, lvs and pex
      - 12
      - 12
      - 11
      - 12
-   * - Sign-off: spec, with the ten ladder runs, ten loop runs and five supply runs
+     - 10
+   * - Sign-off check spec, with the ten ladder runs, ten loop runs and five supply runs
      - 868
      - 1,853
      - 223
      - 523
+     - 208
    * - The ten ladder runs together, each from its start to its end
      - 3,818
      - 3,550
      - 1,088
      - 1,016
-   * - Sign-off: the fault gmb_sign_flipped
+     - 1,031
+   * - Sign-off's fault gmb_sign_flipped
      - 174
      - 209
      - 113
      - 144
+     - 140
    * - The whole run
      - 2,049
      - 3,359
      - 729
      - 1,619
+     - 966
 
 The runs at 411e0d1 end with a failed lock check, because the shared lock now
 narrows three of the pending rows that that commit's list held wider. The
-lock check takes no time, and every other check ran as it would have. The
-loop and supply runs take 1 s to 2 s each, 20 s in all.
+lock check takes no time, and every other check ran as it would have. In the
+run at bb22b81 the ten ladder runs took 77 s to 204 s each, the longest at sf
+and 1.98 V. The loop and supply runs take 1 s to 2 s each, 20 s in all, as
+recorded at commit bb22b81.
 
 
-The calibration bench and what else is to come
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The calibration testbench and what else is to come
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-One calibration-like run was timed at ss and 1.62 V. It held sign-off's
+One calibration-like run was timed at ss and 1.62 V, as recorded at commit
+bb22b81. It held sign-off's
 header, the netlists of bufcore and trimladder wired as in the plan, the
 all-HRS load at the 50 mV read, and twelve codes along a plausible search
-path. Every code
-change costs an operating point from scratch of 700 to 1,000 Newton
-iterations, mostly dynamic gmin stepping, as twelve ``op`` commands or as a
-sweep along XSPICE's path alike, because there the continuation from the
-point before fails within its 50 iterations and ngspice falls back to the
-full search. A sample took 28.7 s alone on the machine and 51 s as the median of 13
-runs on a shared one. Per sample the time is about 1.6 s plus 2.3 s to 4.2 s
+path. Every code change costs an operating point from scratch of 700 to
+1,000 Newton iterations, mostly dynamic gmin stepping, as twelve ``op``
+commands or as a sweep along XSPICE's path alike, because there the
+continuation from the point before fails within its 50 iterations and
+ngspice falls back to the full search. A sample took 28.7 s alone on the
+machine and 51 s as the median of 13 runs on a shared one. Per sample the time is about 1.6 s plus 2.3 s to 4.2 s
 for each operating point.
 
 Sign-off's help says that a fault entry with ``fails = "spec:ROW"`` simulates
-that row alone, not whether it runs every sample. If it does, the cal bench
+that row alone, not whether it runs every sample. If it does, the cal testbench
 and the two entries of the swapped-decoder fault ask for 600 runs, as the
 plan counts. The table gives estimates from the timed run.
 
@@ -708,12 +735,13 @@ plan counts. The table gives estimates from the timed run.
      - 16 to 28 minutes
      - 65 to 112 minutes
 
-The sampled ladder bench reads a few operating points of trimladder per
+The sampled ladder testbench reads a few operating points of trimladder per
 sample, 40 samples at two supplies, at about 0.1 s to 0.15 s an operating
-point from scratch, a few minutes of CPU in all. After extraction every bench
-runs on netlists with the wiring's capacitance, which changes no operating
-point but adds nodes. The ladder bench, now 1,088 s of its ten runs on
-8 cores, is the one to watch there. The budget of 60 minutes on 8 cores
-therefore holds the present run with the cal bench at five to eight
+point from scratch as recorded at commit bb22b81, a few minutes of CPU in
+all. After extraction every testbench runs on netlists with the wiring's
+capacitance, which changes no operating point but adds nodes. The ladder
+testbench, 1,031 s of its ten runs at commit bb22b81 on 8 cores, is the one
+to watch there. The budget of 60 minutes on 8 cores
+therefore holds the present run with the cal testbench at five to eight
 operating points a sample, but not the aim of 25 minutes, and 2 cores cannot
 hold it.

@@ -3,12 +3,12 @@ Trim ladder trimladder and its sizing
 
 trimladder is the trim of trimbuf. It turns the 12-bit code into the body
 voltage of the trimmed input device, net TRIM, through three cascaded resistor
-strings of res_xhigh_po. ``artrim size`` sizes it after the amplifier, writes
-its sizes into the ``[ladder]`` tables of ``design/sizes.toml`` and its
-predictions into ``design/predictions.toml``, and ``artrim netlist`` draws it
-as an xschem schematic. The ladder testbench then simulates every code at
-every corner, both supplies and both read levels in sign-off. This page
-describes the circuit, the sizing, the testbench and the results.
+strings of res_xhigh_po. You size it with ``make size``, which writes its sizes
+into the ``[ladder]`` tables of ``design/sizes.toml`` and its predictions into
+``design/predictions.toml``. ``artrim netlist`` draws it as an xschem
+schematic, and the ladder testbench simulates it at every corner, both
+supplies and both read levels in sign-off. This page describes the circuit,
+how you size it, how you run its testbench, and the results.
 
 The circuit
 -----------
@@ -34,7 +34,7 @@ The circuit
      - gate of the trim-current source, bufcore's reference diode
    * - CODE[11:0]
      - input
-     - calibration code, CMOS levels: [11:8] coarse, [7:4] fine, [3:0] finer
+     - calibration code at CMOS levels, [11:8] coarse, [7:4] fine, [3:0] finer
    * - TRIM
      - output
      - body of the trimmed input device
@@ -67,14 +67,40 @@ row decoder. A predecoder output is low when its two bits match, and it
 turns on the pass gates that it drives. Every string has a dummy segment at
 both ends, tied to the end net, for the layout.
 
-The sizing
-----------
+Sizing the ladder
+-----------------
 
-``artrim size`` sizes the amplifier first, as the page on bufcore describes,
-with a provisional trim current of 40 nA in the pair current. It then
-characterises the ladder's devices with ngspice at every corner, sizes the
-ladder, and evaluates the amplifier again with the ladder's trim current in
-the tail, so that both files come from one consistent design.
+Running the sizing
+~~~~~~~~~~~~~~~~~~
+
+Run ``make size`` from the repository root after ``make tables``. It calls
+``python -m artrim size``, which sizes the amplifier first, as the page
+Amplifier bufcore and its sizing describes, and then the ladder. For the
+ladder the command first characterises the ladder's devices at every corner.
+It then evaluates the 60 ladder candidates side by side on the cores that it
+may use, and prints one line for each candidate as it finishes, with the
+candidate's sizes, its resistor area and whether it meets every constraint.
+A candidate that cannot be evaluated gets a line that says why. At the end
+the command prints the chosen ladder and writes ``design/sizes.toml`` and
+``design/predictions.toml``.
+
+If no ladder meets every constraint, the command names the constraints that
+the closest candidate misses and writes nothing. A ``spec.toml`` whose
+trim_range specification row asks for 30 mV, for example, needs a coarse span
+of about 220 mV of body voltage, which leaves the trim-current source no
+headroom. The sizing then stops with these lines among others, as recorded at
+commit 411e0d1::
+
+     artrim: no ladder meets every constraint; the closest one misses these:
+       trim current change at ss 1.62 V: 56.91 %, needs <= 1.2 %
+       headroom of the trim source at fs 1.62 V 300 mV: -264.4 mV, needs >= 100 mV
+
+The amplifier is sized with a provisional trim current of 40 nA in the pair
+current. Once the ladder is chosen, the sizing evaluates the amplifier again
+with the current of the chosen trim-current source in the tail, and checks
+the constraints of both again, so that both files come from one consistent
+design. A constraint that this second evaluation misses stops the command in
+the same way.
 
 Device characterisation
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -89,8 +115,16 @@ tap voltage at each supply, the current of each candidate source along the
 voltage of the top of the string, the leakage of one inverter and one NAND2,
 and the junction leakage of an off pass gate's drain and of the trimmed input
 device's junctions into its well at 27 C and 125 C. The leakage deck runs with
-a gmin of 1e-18 S, far below the junctions' own conductance, and apart from
-the first deck, which does not converge with so small a gmin.
+a gmin of 1e-18 S, far below the junctions' own conductance. It runs apart
+from the first deck, which does not converge with so small a gmin.
+
+Both decks run with one thread but outside the PDK's compatibility mode, in
+which sign-off runs ngspice, because the committed sizes and predictions were
+made that way. In that mode the decoders' current comes out about 1 % lower,
+0.15209 uA in place of 0.15371 uA in the predictions' current table, and the
+leakage on TRIM at 27 C up to 0.11 % lower. These come from a run of
+``python -m artrim size`` with the mode switched on, made on the working tree
+while commit e902cd0 was prepared. The sizes stayed the same.
 
 Constraints
 ~~~~~~~~~~~
@@ -99,8 +133,8 @@ The sizing solves the ladder's nodal equations for the codes that bound each
 figure, at every corner, both supplies and both read levels. S and gmb/gm at
 each condition come from the amplifier's predictions, the pass-gate
 resistance from the characterisation at the voltage of its tap, and every
-resistor from the kit's model at the corner's resistor value and 27 C. The
-constraints are these.
+resistor from the PDK's model at the corner's resistor value and 27 C. The
+ladder must meet every constraint in the table.
 
 .. list-table::
    :header-rows: 1
@@ -112,21 +146,24 @@ constraints are these.
        sigma of res_xhigh_po mismatch on the overlap and the step segments
      - every corner, supply and read level, with the loading of the upper
        segment by the lower string and the series pass gates in the solve
-   * - Cover at most 104 % at nominal
+   * - Cover at most 104 % without mismatch
      - every corner, supply and read level
-   * - Jump across a coarse boundary, (c-1,15,15) to (c,0,0), at most
-       40 uV input-referred
+   * - Largest jump across a coarse boundary, (c-1,15,15) to (c,0,0), or a
+       fine boundary, (c,f-1,15) to (c,f,0), at most 40 uV input-referred
      - every corner, supply and read level, with that corner's resistor value
-   * - The same jump with 4 sigma of overlap mismatch at most 50 uV
+   * - The same jump with 4 sigma of coarse overlap mismatch at most 50 uV
+     - every corner, supply and read level
+   * - Least step of every stage at least 0, so that the ladder is monotonic
      - every corner, supply and read level
    * - Each lower string at least 100 times its four series pass gates
-     - at the lowest tap, every corner and supply
+     - at the lowest tap, every corner, supply and read level
    * - Change of the overlap-to-step ratio between the resistor corners at
        most 1 %, heads included
      - low and high resistors
    * - Change of I_L between the read levels at most 1.2 %
      - every corner and supply
-   * - Trim-current source at least 100 mV below VDD
+   * - Top of the coarse string at least 100 mV below VDD, the headroom of
+       the trim-current source
      - every corner, supply and read level
    * - Span each way from TRIMREF at least half the amplifier's span
      - every corner, supply and read level
@@ -138,40 +175,50 @@ constraints are these.
    * - Every resistor piece at least 2 um long
      - every segment
 
-The kit draws res_xhigh_po down to 0.5 um, but its model's voltage coefficient
+The PDK draws res_xhigh_po down to 0.5 um, but its model's voltage coefficient
 turns the resistance negative above about 5 V across such a short piece.
 ngspice's Newton steps can reach that while the code changes and then settle
 on a false solution with volts across the string. A piece of 2 um needs some
-15 V, so the ladder uses no shorter piece.
+15 V, so the ladder uses no shorter piece. These voltages were recorded at
+commit 411e0d1.
 
 The junction leakage on TRIM counts the drains of the four output pass gates
 of the finer tree, the four drains and the source on the selected group net,
 and the drain and source junctions of the trimmed input device into its well.
-The kit has no model of the n-well to substrate junction, so that leakage is
+The PDK has no model of the n-well to substrate junction, so that leakage is
 not counted.
 
-Search
-~~~~~~
+How the sizing chooses
+~~~~~~~~~~~~~~~~~~~~~~
 
 The sizing tries every combination of four trim-current sources (pfet_01v8
 at L = 8 um, W from 1 um to 4 um), five widths of res_xhigh_po for the coarse
-string, and three widths of the coarse and fine pass gates. For each it sizes
-the coarse string for the span at the lowest trim current and the low
-resistor corner, with 3 % to spare, the bottom segment for 20 mV, the fine
-string to at least 100 times its pass gates and 200 times the coarse segment
-that it loads, and the finer string to at least 100 times its pass gates and
-25 times the fine segment. It then evaluates the ladder once, sets each
-overlap share in the middle of the window that the cover and jump constraints
-leave, and evaluates it again. Of the ladders that meet every constraint it
-keeps the one of least resistor area. Where none does, it names the
-constraints that the best candidate misses and writes nothing.
+string, and three widths of the coarse and fine pass gates, 60 candidates in
+all. For each it sizes the coarse string for the span at the lowest trim
+current and the low resistor corner, with 3 % to spare, and the bottom
+segment for 20 mV. The bottom segment and the fine and finer strings are of
+res_xhigh_po_0p35. The sizing makes the fine string the larger of 110 times
+its four series pass gates at their weakest, 10 % above the constraint, and
+100 times the coarse segment R + 2r that it loads. The pass gates are at
+their weakest at the lowest tap and the highest supply. It makes the finer
+string the larger of 110 times the same pass gates and 10 times the fine
+segment R + 2r that it loads, and the fine overlap makes up for the rest of
+the loading.
+
+It then evaluates the ladder once with overlap shares of 3 % in the coarse
+string and 6 % in the fine string. From that evaluation it finds, for each
+string, the window of overlap shares that the cover and jump constraints
+leave, sets the share in the middle of the window, or at its upper edge where
+the window is empty, and evaluates the ladder again. Of the ladders that meet
+every constraint it keeps the one of least resistor area. Where none does, it
+names the constraints that the closest candidate misses and writes nothing.
 
 The chosen ladder
 ~~~~~~~~~~~~~~~~~
 
-The sizes below are those of ``design/sizes.toml`` as the working tree of
-2026-12-20 writes it, with each segment's resistance from the kit's formula
-at the nominal corner and 27 C.
+The sizes below are those of ``design/sizes.toml`` as commit 411e0d1 recorded
+it. The sizing within ``.ci/run`` at commit bb22b81 wrote the same file again.
+Each segment's resistance is the PDK's formula at the nominal corner and 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -214,19 +261,21 @@ at the nominal corner and 27 C.
      - pfet_01v8 W/L 0.84/0.15 um, nfet_01v8 W/L 0.42/0.15 um
      -
 
-The coarse string is 1.08 MOhm between tap 0 and the top, the fine string
-6.90 MOhm, 100 times the coarse segment and 195 times its four pass gates,
-and the finer string 4.86 MOhm. The fine overlap is large because the finer
-string loads each fine segment by about 9 %, which is the same at every
-corner because both strings are the same resistor model. The resistor area
-is 5,470 um2.
+The coarse string is 1.08 MOhm between tap 0 and the top. The fine string is
+6.90 MOhm, which is 100 times the coarse segment and 195 times its four pass
+gates, and the finer string is 4.86 MOhm, 10 times the fine segment. The fine
+overlap is large because the finer string loads each fine segment by about
+9 %, which is the same at every corner because both strings are the same
+resistor model. The resistor area is 5,470 um2.
 
-The predictions in ``design/predictions.toml`` hold, for every corner,
-supply and read level, I_L, the top of the coarse string, the span each way
-from TRIMREF, the least step, the least and largest cover of each stage, the
-coarse-boundary jump, the finer string's current and the pass gates'
-resistance, and, for every corner, the junction leakage on TRIM at 27 C and
-125 C with its ratio to the finer string's current. Their extremes are these.
+For every corner, supply and read level, ``design/predictions.toml`` holds
+I_L, the top of the coarse string, the span each way from TRIMREF, the least
+step, the least and largest cover of each stage, the coarse-boundary jump,
+the finer string's current and the pass gates' resistance. For every corner
+it also holds the junction leakage on TRIM at 27 C and 125 C with its ratio to
+the finer string's current. The file is the one that commit 411e0d1 recorded
+and that the sizing at commit bb22b81 wrote again. The extremes of its
+predictions are these.
 
 .. list-table::
    :header-rows: 1
@@ -268,91 +317,33 @@ resistance, and, for every corner, the junction leakage on TRIM at 27 C and
 
 At 125 C the junctions of the trimmed input device leak about 0.67 nA and
 those of the finer tree about 0.1 nA out of TRIM, some 17 times the finer
-string's current, so the finer stage does not hold its taps there. The
+string's current, so the finer stage does not hold its taps there. These
+leakages come from the characterisation of the sizing recorded at commit
+411e0d1. The
 specification's corners are all at 27 C, and the tree_leakage stretch row at
 125 C has no testbench yet.
 
-Running the sizing
-~~~~~~~~~~~~~~~~~~
+The ladder testbench
+--------------------
 
-``make size`` runs ``python -m artrim size``, which sizes the amplifier and
-then the ladder. It prints each ladder candidate's trim-current source as it
-goes, and at the end the chosen ladder. If no ladder meets every constraint,
-it names the constraints that the best candidate misses and writes nothing.
-A ``spec.toml`` whose trim_range row asks for 30 mV, for example, needs a
-coarse span of about 220 mV of body voltage, which leaves the trim-current
-source no headroom, and the sizing stops with these lines among others::
+Running the testbench
+~~~~~~~~~~~~~~~~~~~~~
 
-     artrim: no ladder meets every constraint; the closest one misses these:
-       trim current change at ss 1.62 V: 56.91 %, needs <= 1.2 %
-       headroom of the trim source at fs 1.62 V 300 mV: -264.4 mV, needs >= 100 mV
+Sign-off runs the ladder testbench at every corner and both supplies. It is
+the ``[[bench]]`` named ladder in ``signoff/trimbuf.toml``, which runs the
+command on trimladder. To run it outside sign-off, for example at sf and
+1.98 V, build the netlist and run the command::
 
-The testbench
--------------
+    make netlist
+    python -m artrim ladder-bench --corner sf --vdd 1.98
 
-The ladder testbench is ``python -m artrim ladder-bench``, a command bench on
-trimladder in ``signoff/trimbuf.toml``. At each corner and supply it writes a
-deck from ``templates/ladder.sp.j2`` and runs it in one ngspice process with
-one model load. The deck holds S at the input pair's predicted source voltage
-of each read level, from the all-HRS points of ``design/predictions.toml``,
-and feeds the gate of the trim-current source from a copy of bufcore's
-reference diode with the 1 uA bias current. It sets a gmin of 1e-15 S,
-because the default 1 pS across each junction would pass about a fiftieth of
-the finer string's current, and a reltol of 1e-5, because the default moves a
-tap by up to 0.1 mV. Sign-off gives the bench its own model header. Outside
-sign-off the bench loads the corner's continuous models, as the other runs of
-the tool do.
-
-Which codes run
-~~~~~~~~~~~~~~~
-
-TRIM is open in the bench and draws only the leakage of the finer tree, so
-the finer code changes nothing in the strings. One operating point of a
-coarse and fine pair therefore gives the tap of every finer code at once, and
-the bench reads the 16 taps of the finer string against TRIMREF. It runs each of
-the 256 pairs once at each read level, 512 operating points, and writes the
-taps of the 736 codes that hold every figure. These are every coarse and fine
-code with the finer code at both ends, and every finer code at the coarse and
-fine codes 0, 7, 8 and 15. ``--every-code`` writes all 4096 codes from the same
-operating points.
-
-The pairs run in the order of the Gray sequence, each at both read levels in
-turn. The applied finer code steps through all 16 values along the run, 16
-pairs each, and at every point the bench holds TRIM to the tap that the code
-applies. A solved point holds them within about 0.3 nV, the leakage through
-two switches, and the bench allows 1 nV, about 0.05 % of the finer string's
-current. This checks the finer tree at every finer code and shows a point
-that ngspice has not solved.
-
-Solving the points
-~~~~~~~~~~~~~~~~~~
-
-The points run as one DC sweep of a count that drives the code bits and the
-read level. In the kit's compatibility mode ngspice solves every point of a
-DC sweep from scratch, at 25 to 40 Newton iterations on this netlist. A point
-that lands on a false solution of the kit's resistor model, with an I_L
-outside half to twice the predicted one or more than 0.5 V between a tap and
-TRIMREF, or that stops short of the solution, with TRIM off its tap, is solved
-again in a second ngspice run, from scratch and then four times from its own
-solution. A point that still misses is solved in a third run in steps of
-1/16 of the count from the point before, and a point that misses after that
-fails the bench with its place and code. The second and third runs hold an
-event-driven XSPICE instance that watches VDD, which makes ngspice start each
-point of their sweeps from the one before.
-
-The whole sweep does not run on that path. Started from the one before, a
-point at 1.98 V can settle with a pass gate of a fine tree microvolts away
-from its state at the solution, and no check at the point shows it. At tt and
-1.98 V such a sweep gave a least cover of 98.2 %, where the sweep from scratch
-gives 101.36 %.
-
-The bench prints its progress every 64 points, the points it solves again,
-and, after the figures, ``iterations_per_point``, the Newton iterations of
-all its ngspice runs over the 512 points.
-
-The bench writes the tap table ``ladder_taps.csv`` into its run folder, one
-row per code and read level with the tap against TRIMREF and I_L, for the
-calibration search to read, and prints these figures.
+The testbench takes the netlist from ``build/netlist/trimladder.spice`` and
+writes into ``build/ladder/sf_1.98v/``. ``--netlist`` and ``--run`` set
+another netlist and run folder. It prints its progress every 64 points, the
+points that it solves again, and at the end the ladder's figures in the table
+below, each as ``name = value``. It also writes the tap table
+``ladder_taps.csv`` into its run folder, one row per code and read level with
+the tap against TRIMREF and I_L, for the calibration search to read.
 
 .. list-table::
    :header-rows: 1
@@ -376,30 +367,85 @@ calibration search to read, and prints these figures.
    * - il_change_pct
      - The largest change of I_L from the 50 mV to the 300 mV read over the
        codes.
+   * - iterations_per_point
+     - The Newton iterations of all its ngspice runs divided by the 512
+       operating points.
 
-Sign-off holds step_min_uv to the ladder_monotonic row (at least 0) and
-cover_pct to the ladder_cover row (at least 100 %), at every corner and both
-supplies. Two goals in ``signoff/trimbuf.toml`` bound jump_max_uv to 40 uV and
-il_change_pct to 1.2 %. The rows' layout items stay open until the ladder is
-laid out.
+Sign-off holds step_min_uv to the ladder_monotonic specification row (at
+least 0) and cover_pct to the ladder_cover specification row (at least
+100 %), at every corner and both supplies. Two goals in
+``signoff/trimbuf.toml`` bound jump_max_uv to 40 uV and il_change_pct to
+1.2 %. The rows' layout items stay open until the ladder is laid out.
 
-To run the bench outside sign-off, for example at sf and 1.98 V::
+How the testbench works
+~~~~~~~~~~~~~~~~~~~~~~~
 
-    python -m artrim ladder-bench --corner sf --vdd 1.98
+At each corner and supply the testbench writes a deck from
+``templates/ladder.sp.j2`` and runs it in one ngspice process with one model
+load. The deck holds S at the input pair's predicted source voltage of each
+read level, from the all-HRS points of ``design/predictions.toml``, and feeds
+the gate of the trim-current source from a copy of bufcore's reference diode
+with the 1 uA bias current. It sets a gmin of 1e-15 S, because the default
+1 pS across each junction would pass about a fiftieth of the finer string's
+current, as recorded at commit eef394d. It sets a reltol of 1e-5, because the
+default moves a tap by up to 0.1 mV, as recorded at commit 411e0d1. Sign-off gives the testbench its own model header. Outside sign-off
+the testbench loads the corner's continuous models, as the other runs of the
+tool do.
 
-It writes into ``build/ladder/sf_1.98v/`` and takes the netlist from
-``build/netlist/trimladder.spice``.
+Which codes run
+~~~~~~~~~~~~~~~
+
+TRIM is open in the testbench and draws only the leakage of the finer tree, so
+the finer code changes nothing in the strings. One operating point of a
+coarse and fine pair therefore gives the tap of every finer code at once, and
+the testbench reads the 16 taps of the finer string against TRIMREF. It runs
+each of the 256 pairs once at each read level, 512 operating points, and
+writes the taps of the 736 codes that hold every figure. These are every
+coarse and fine code with the finer code at both ends, and every finer code at
+the coarse and fine codes 0, 7, 8 and 15. ``--every-code`` writes all 4096
+codes from the same operating points.
+
+The pairs run in the order of the Gray sequence, each at both read levels in
+turn. The applied finer code steps through all 16 values along the run, 16
+pairs each, and at every point the testbench holds TRIM to the tap that the
+code applies. It allows 1 nV between them, about 0.05 % of the finer string's
+current, where a solved point holds them within about 0.3 nV, the leakage
+through two switches, as recorded at commit eef394d. This checks the finer
+tree at every finer code and shows a point that ngspice has not solved.
+
+Solving the points
+~~~~~~~~~~~~~~~~~~
+
+The points run as one DC sweep of a count that drives the code bits and the
+read level. In the PDK's compatibility mode ngspice solves every point of a
+DC sweep from scratch, at 25 to 40 Newton iterations on this netlist, as
+recorded at commit eef394d. Some points land on a false solution of the PDK's
+resistor model, with an I_L outside half to twice the predicted one or more
+than 0.5 V between a tap and TRIMREF. Others stop short of the solution, with
+TRIM off its tap. The testbench solves such a point again in a second ngspice
+run, from scratch and then four times from its own solution. A point that
+still misses is solved in a third run in steps of 1/16 of the count from the
+point before, and a point that misses after that fails the testbench with its
+place and code. The second and third runs hold an event-driven XSPICE
+instance that watches VDD, which makes ngspice start each point of their
+sweeps from the one before.
+
+The whole sweep does not run on that path. Started from the one before, a
+point at 1.98 V can settle with a pass gate of a fine tree microvolts away
+from its state at the solution, and no check at the point shows it. At tt and
+1.98 V such a sweep gave a least cover of 98.2 %, as recorded at commit
+eef394d, where the sweep from scratch gives 101.36 %.
 
 Results
 -------
 
 The figures below come from ``signoff run signoff/trimbuf.toml`` within
 ``.ci/run`` on a clean clone of commit eef394d, with ngspice 45 on this
-machine's 8 cores. Each cell gives the bench's figure and, in brackets, the
-sizing's prediction for the same corner and supply. The cover is the least of
-both stages, and cover_max_pct has no prediction over every code. The last column
-gives the run's wall time with eight runs side by side, and the points solved
-again from scratch and in small steps.
+machine's 8 cores. Each cell gives the testbench's figure and, in brackets,
+the sizing's prediction for the same corner and supply. The cover is the
+least of both stages, and cover_max_pct has no prediction over every code.
+The last column gives the run's wall time with eight runs side by side, and
+the points solved again from scratch and in small steps.
 
 .. list-table::
    :header-rows: 1
@@ -483,25 +529,45 @@ again from scratch and in small steps.
      - 0.145 (0.146)
      - 84 s, 27 and 0
 
-Every row and goal holds at every corner and supply. The least step is
-12.9 uV at ff and 1.62 V, a finer step, the least cover 101.23 % at sf and
-1.98 V, the largest jump 28.2 uV at ss, and the largest change of I_L 0.41 %
-at sf and 1.62 V. The sizing's network predicts every figure within 0.07 uV,
-0.01 % of cover and 0.06 uV of jump.
+Every specification row and goal holds at every corner and supply. The
+sizing's network predicts every figure within 0.07 uV, 0.01 % of cover and
+0.06 uV of jump. The sign-off run within ``.ci/run`` at commit bb22b81 gave
+the same least step, least cover, largest jump and largest change of I_L over
+the ten runs. The time of the ten runs together, and of the earlier testbench
+of commit 411e0d1, is in Design review findings, section CI time.
 
-Each run loads the models once and solves 512 operating points. The ten runs
-took 1,088 s together, eight side by side on 8 cores, and the spec check of
-the sign-off run 223 s. The bench of commit 411e0d1 solved 1,472 operating
-points a run, and its ten runs took 3,818 s together and the spec check 868 s
-in the same kind of run.
+Tap figure
+~~~~~~~~~~
 
-Against the bench of 1,472 operating points
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``make ladder-figure`` runs the testbench at tt and at sf, the corner of least
+cover, both at 1.98 V, and draws ``doc/figures/ladder_taps.png`` from their
+tap tables with ``python -m artrim figures --ladder``.
 
-The bench of commit 411e0d1 ran every one of the 736 codes at both read levels
-as an operating point of its own. Both benches ran side by side on one core
-each, at tt and at fs, both at 1.62 V, on the working tree that became commit
-551addd.
+.. figure:: figures/ladder_taps.png
+
+   V(TRIM) - V(TRIMREF) against the code of each stage at tt and sf, both at
+   1.98 V, at the 50 mV and the 300 mV read. Left, the coarse code with the
+   fine and finer codes at 0, in mV. Middle, the fine code at coarse code 8
+   with the finer code at 0, in mV. Right, the finer code at coarse and fine
+   code 8, in uV.
+   Two runs of the ladder testbench at commit 0675056 made it, one ngspice
+   run on each of two cores, and ``python -m artrim figures --ladder`` drew it
+   from their tap tables.
+
+The two runs of the figure printed the same step_min_uv, cover_pct,
+cover_max_pct, jump_max_uv and il_change_pct as the sign-off runs of the table
+at tt and at sf, 1.98 V, to the digits that the table shows. The run at tt
+solved 5 points again from scratch, took 72 s of wall time and
+34.8 iterations a point. The run at sf solved 179 points again from scratch
+and 3 in small steps, and took 190 s and 97.4 iterations a point.
+
+Against the testbench of 1,472 operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The testbench of commit 411e0d1 ran every one of the 736 codes at both read
+levels as an operating point of its own. Both testbenches ran side by side on
+one core each, at tt and at fs, both at 1.62 V, on the working tree that
+became commit 551addd.
 
 .. list-table::
    :header-rows: 1
@@ -511,7 +577,7 @@ each, at tt and at fs, both at 1.62 V, on the working tree that became commit
      - tt, 1.62 V
      - fs, 1.62 V
      - Bound of the comparison
-   * - CPU time, this bench over the earlier one
+   * - CPU time, this testbench over the earlier one
      - 101 s over 906 s, 0.112
      - 105 s over 1,090 s, 0.097
      - 0.1
@@ -532,52 +598,66 @@ each, at tt and at fs, both at 1.62 V, on the working tree that became commit
      - 14 of 1,472, at most 0.43 uV
      - none
 
-The step differs by 0.003 uV because this bench reads the finer taps, where
-the earlier one applied each finer code, and the finer tree's leakage reaches
-the string at another tap. The taps that differ by more than 0.01 uV, and the
-cover_max_pct of fs, come from points where the earlier bench's operating
-point stopped short of the solution. A third solution of every point, from
-scratch and then twice from its own solution, with the points that fail the
-TRIM check of this bench left out (34 at tt and 11 at fs), agrees with this
-bench within 0.0001 uV at every one of its 1,376 and 1,422 codes, and with the
-earlier bench only within 0.38 uV and 0.43 uV. Those decks were run from a
-folder outside the repository and are not kept.
+The step differs by 0.003 uV because this testbench reads the finer taps,
+where the earlier one applied each finer code, and the finer tree's leakage
+reaches the string at another tap. The taps that differ by more than 0.01 uV,
+and the cover_max_pct of fs, come from points where the earlier testbench's
+operating point stopped short of the solution. A third solution of every
+point, from scratch and then twice from its own solution, with the points that
+fail the TRIM check of this testbench left out (34 at tt and 11 at fs), agrees
+with this testbench within 0.0001 uV at every one of its 1,376 and 1,422
+codes, and with the earlier testbench only within 0.38 uV and 0.43 uV. Those
+decks were run from a folder outside the repository and are not kept.
 
-Two of the comparison's bounds are missed. At tt this bench takes 0.112 of the
-earlier one's CPU time against 0.1, and the taps and the cover of the points
-where the earlier bench stopped short differ by more than the bounds.
+Two of the comparison's bounds are missed. At tt this testbench takes 0.112 of
+the earlier one's CPU time against 0.1, and the taps and the cover of the
+points where the earlier testbench stopped short differ by more than the
+bounds.
 
 Checks of the figures
 ~~~~~~~~~~~~~~~~~~~~~
 
-``tests/test_ladder_bench.py`` runs the bench's own decks at tt and 1.8 V for
-two codes and compares their taps against TRIMREF with a hand calculation, I_L
-times the summed segments of the kit's formula, with the loading of the
-coarse segment by the fine string and of the fine segment by the finer
-string. At commit afb8709, code (11, 5, 9), above TRIMREF, gives 12,648.8 uV
-where the calculation gives 12,653.9 uV, and code (3, 10, 6), below it,
--16,301.0 uV where it gives -16,309.1 uV, both within 0.05 % against a bound
-of 2 %.
+To check the testbench's taps against a hand calculation yourself, run this
+from the repository root::
+
+    python -m pytest -v -s tests/test_ladder_bench.py -k hand
+
+The test runs the testbench's own decks at tt and 1.8 V for two codes, on the
+design's own sizes in ``design/sizes.toml``. It compares their taps against
+TRIMREF at the 50 mV read with a hand calculation, I_L times the summed
+segments of the PDK's formula, with the loading of the coarse segment by the
+fine string and of the fine segment by the finer string.
+
+.. list-table:: Taps against the hand calculation at tt, 1.8 V and the 50 mV read, I_L = 51.3813 nA, commit 0675056
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Code
+     - Simulated
+     - Hand calculation
+     - Difference
+   * - (11, 5, 9), above TRIMREF
+     - 11,635.20 uV
+     - 11,640.18 uV
+     - -0.043 %
+   * - (3, 10, 6), below TRIMREF
+     - -15,004.92 uV
+     - -15,012.36 uV
+     - -0.050 %
+
+Both codes agree within 0.05 %, against a bound of 2 %.
+
 ``tests/test_ladder_sizing.py`` holds the sizing's nodal solution of one code
 to the same hand calculation within 0.1 %, and ``tests/test_ladder_figures.py``
 holds the figure code to recorded tables with defects just past each limit.
-The same test file holds the bench's checks of a solved point to recorded
-sweeps: one along XSPICE's path in which fourteen points stopped short of the
-solution, the first 0.881 uV and another 4.747 uV from its finer tap, and one
-of this bench in which three points are false solutions with microamperes of
-I_L, which the bench refuses with their place until their solutions from the
-second run take their place. Cases just past the TRIM check, the band of I_L
-and the span of the taps, and a missing, short or garbled sweep file, fail as
-they must.
+The same test file holds the testbench's checks of a solved point to recorded
+sweeps, as recorded at commit bb22b81. In one, along XSPICE's path, fourteen
+points stopped short of the solution, the first 0.881 uV and another 4.747 uV
+from its finer tap. In the other, from this testbench, three points are false
+solutions with microamperes of I_L, which the testbench refuses with their
+place until their solutions from the second run take their place. Cases just
+past the TRIM check, the band of I_L and the span of the taps, and a missing,
+short or garbled sweep file, fail as they must.
 ``tests/test_trimladder_netlist.py`` simulates the decoders at tt for every
 4-bit code of every stage and requires exactly one select line of each
 predecoder to be asserted.
-
-Tap figure
-~~~~~~~~~~
-
-``make ladder-figure`` runs the bench at tt and at sf, the corner of least
-cover, both at 1.98 V, and draws ``doc/figures/ladder_taps.png`` from their
-tap tables with ``python -m artrim figures --ladder``.
-
-.. image:: figures/ladder_taps.png

@@ -1,12 +1,12 @@
 Layout primitives
 =================
 
-The layouts are drawn with klayout.db from the project's own primitives,
-without any cell or PCell of the kit. The layer numbers come from the kit's
-KLayout layer properties, and the drawing rules are the periphery rules of
-the kit's rule manual, kept in ``artrim/layout/tech.py`` in nm under their
-rule names. Every shape lies on the 5 nm grid, and a shape off the grid stops
-the drawing.
+``python -m artrim layout`` draws the layouts with klayout.db from the
+project's own primitives, without any cell or PCell of the PDK. The layer
+numbers come from the PDK's KLayout layer properties, and the drawing rules
+are the periphery rules of the PDK's rule manual, kept in
+``artrim/layout/tech.py`` in nm under their rule names. Every shape lies on
+the 5 nm grid, and a shape off the grid stops the drawing.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +33,10 @@ the drawing.
 Test row nfetrow
 ----------------
 
-nfetrow proves the nfet_01v8 side of the MOS finger row through sign-off. It
-holds two fingers of W/L 2/0.15 with a dummy at each end, in a substrate
-guard ring. Its ports are G, D, S and VSS, where VSS is also the body. In the
-run at commit 552fdb6 it passes DRC and LVS, with 3.57 fF of wiring
+nfetrow proves the nfet_01v8 side of the MOS finger row through sign-off.
+Run ``python -m artrim layout nfetrow`` to draw it into
+``build/gds/nfetrow.gds``. It holds two fingers of W/L 2/0.15 with a dummy at
+each end, in a substrate guard ring. Its ports are G, D, S and VSS, where VSS
+is also the body. In the sign-off runs at commit 552fdb6 and within
+``.ci/run`` at commit bb22b81 it passes DRC and LVS, with 3.57 fF of wiring
 capacitance in 37.03 um2.

@@ -1,7 +1,7 @@
 Device tables
 =============
 
-The sizing step reads the kit's transistors as data. ``artrim tables`` sweeps
+The sizing step reads the PDK's transistors as data. ``artrim tables`` sweeps
 nfet_01v8 and pfet_01v8 with batch ngspice at every corner of ``spec.toml``
 and writes one gm/ID table per device and corner. You read the tables through
 pygmid's lookup, in ratios (gm/ID, ID/W, gds/ID, gmb/gm) that hold for any
@@ -10,6 +10,25 @@ width.
 The body-effect table matters most in this design. The trim works through
 gmb/gm of the trimmed pfet_01v8 at a small reverse body bias, so the tables
 reach down to 20 mV steps of body bias.
+
+Building the tables
+-------------------
+
+Run ``make tables`` from the repository root. It calls ``python -m artrim tables``, which starts one
+ngspice process for each device, corner and length, 80 runs in all. Each run
+loads the corner's continuous models once, from the cards that
+``artrim.models`` writes, uses one thread and works in its own folder under
+``build/tables/runs/``, where its deck and log stay. The runs go side by side
+on every core that the process may use, and ``--jobs N`` sets another number.
+The command prints a line as each run finishes. When all runs are done, it
+builds the ten tables, deletes the raw files and checks every table.
+
+A run that fails stops the command with the name of the run and its log. So
+does a raw file that lacks a sweep, a point of the grid, or a vector, and a
+sweep that ran at another body bias than the one asked for.
+
+To check the tables already built without sweeping again, run
+``python -m artrim tables --check-only``.
 
 What a table holds
 ------------------
@@ -28,7 +47,7 @@ source for the pfet.
    * - Axis
      - Values
    * - L
-     - 0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, the edges of the kit's length
+     - 0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, the edges of the PDK's length
        bins, so that a lookup between two lengths stays inside one bin
    * - VGS
      - 0 V to 1.98 V in 20 mV steps
@@ -38,7 +57,7 @@ source for the pfet.
      - 0, 20, 40, 60, 80, 100, 150, 200, 300, 400, 500 and 600 mV
 
 The swept device has one finger of W = 10 um, as in the input pair, with the
-kit's default junction areas. The temperature is the corner's, 27 C. The kit
+PDK's default junction areas. The temperature is the corner's, 27 C. The PDK
 also bins its models by finger width, and 10 um lies in the widest bin, 7 um
 and more. A narrower finger, such as a 1 um switch of a pass-gate tree, falls in
 another bin, where the ratios of these tables are only a first guess.
@@ -67,24 +86,6 @@ another bin, where the ratios of these tables are only a first guess.
 ngspice reports cgg, cgs and cgd without the overlap capacitances, which AC
 analysis adds. The table adds them back, so that CGG and CDD equal what an AC
 analysis of the same device shows.
-
-Building the tables
--------------------
-
-Run ``make tables``. It calls ``python -m artrim tables``, which starts one
-ngspice process for each device, corner and length, 80 runs in all. Each run
-loads the corner's continuous models once, from the cards that
-``artrim.models`` writes, uses one thread and works in its own folder under
-``build/tables/runs/``, where its deck and log stay. The runs go side by side on
-every core that the process may use, and ``--jobs N`` sets another number. A
-line is printed as each run finishes. When all runs are done, the tool builds
-the ten tables, deletes the raw files and checks every table.
-
-A run that fails stops the command with the name of the run and its log. So
-does a raw file that lacks a sweep, a point of the grid, or a vector, and a
-sweep that ran at another body bias than the one asked for.
-
-``python -m artrim tables --check-only`` checks the tables already built.
 
 Reading a table
 ---------------
@@ -131,7 +132,8 @@ Results
 -------
 
 The figures below come from ``make tables`` in ``.ci/run`` on a clean clone at
-commit 38d295f, on 8 cores.
+commit 38d295f, on 8 cores. The same step in ``.ci/run`` at commit bb22b81
+printed the same values.
 
 .. list-table:: gmb/gm of pfet_01v8 at 3.5 uA in 40/1, VSD 0.8 V
    :header-rows: 1
@@ -196,9 +198,10 @@ commit 38d295f, on 8 cores.
      - 31.74 /V
 
 Every pfet_01v8 table stays below 1/(n UT) at n = 1.2. The nfet_01v8 tables
-exceed it at tt, ff, sf and fs, always at L = 0.15 um, the kit's shortest length
-bin. There the model's weak-inversion slope factor is 1.08 to 1.18, against
-1.32 or more at 0.18 um and longer. The table reproduces the model, because the
+exceed it at tt, ff, sf and fs, always at L = 0.15 um, the PDK's shortest
+length bin. There the model's weak-inversion slope factor is 1.08 to 1.18,
+against 1.32 or more at 0.18 um and longer, as recorded at commit be46956.
+The table reproduces the model, because the
 rise of ln(ID) between grid points gives the same gm/ID as the model's gm. Size
 no nfet_01v8 at 0.15 um from its weak-inversion gm/ID without this in mind.
 
@@ -215,9 +218,10 @@ Run time
 
 Each run loads the models once and sweeps 120,000 points. The times below
 come from ``make tables`` in ``.ci/run`` on clean clones at the commits
-named. At 38d295f each run selected its corner's section of the kit's library
-with ``.lib``, which takes ngspice about 8 s, and with eight runs at a time
-one run took 14 s to 20 s.
+named. At eef394d, afb8709 and bb22b81 the time is the command's own count
+of the 80 runs. At 38d295f each run selected its corner's section of the
+PDK's library with ``.lib``, which takes ngspice about 8 s, and with eight
+runs at a time one run took 14 s to 20 s.
 
 .. list-table::
    :header-rows: 1
@@ -233,3 +237,5 @@ one run took 14 s to 20 s.
      - 65 s
    * - 2 (``taskset -c 0,1``), two runs at a time, commit afb8709
      - 217 s
+   * - 8, eight runs at a time, commit bb22b81
+     - 82 s

@@ -44,10 +44,9 @@ Ports
 Devices
 -------
 
-The default size is W/L 40/1 for each device, in four fingers of 10 um. You
-can draw another size with ``--pair W/L/fingers``. The number of fingers must
-be a multiple of four, so that each device splits into two groups with a
-source column at both ends.
+The table gives the devices at the present sizes of ``design/sizes.toml``.
+Each dummy device has one finger at each end of each of its device's two
+groups, four at any size.
 
 .. list-table::
    :header-rows: 1
@@ -58,21 +57,38 @@ source column at both ends.
      - Fingers
      - Terminals (D G S B)
    * - MA
-     - 10/1
-     - 4
+     - 7.875/1
+     - 8
      - D_A G_A S BODYA
    * - MB
-     - 10/1
-     - 4
+     - 7.875/1
+     - 8
      - D_B G_B S BODYB
    * - MDUMMYA
-     - 10/1
+     - 7.875/1
      - 4
      - S S S BODYA
    * - MDUMMYB
-     - 10/1
+     - 7.875/1
      - 4
      - S S S BODYB
+
+Drawing the pair
+----------------
+
+Run ``make netlist`` and ``make gds``, or the commands that they call::
+
+    python -m artrim netlist trimpair
+    python -m artrim layout trimpair
+
+They write ``build/netlist/trimpair.spice`` and ``build/gds/trimpair.gds``.
+Both draw the pair at the size of the ``[pair]`` table of
+``design/sizes.toml``, which the sizing writes. For the present sizes that is
+W/L 63/1 um per device in eight fingers of 7.875 um. Without a sizes file
+they draw W/L 40/1 um in four fingers of 10 um. ``--pair W/L/fingers`` in um
+draws another size, for example ``--pair 40/1/4``. The number of fingers must
+be a multiple of four, so that each device splits into two groups with a
+source column at both ends.
 
 Layout
 ------
@@ -94,19 +110,27 @@ end, except VSS, which is labelled on the ring.
 Results
 -------
 
-The figures come from ``make signoff`` at commit 552fdb6 with signoff 1.6c.
+The table gives the results of sign-off with signoff 1.6c at two sizes. The
+40/1 um pair in four fingers comes from ``make signoff`` at commit 552fdb6.
+The 63/1 um pair in eight fingers comes from the sign-off within ``.ci/run``
+at commit bb22b81, which drew the pair from ``design/sizes.toml``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 20 40 40
 
    * - Check
-     - Result
+     - 40/1 um, 4 fingers, commit 552fdb6
+     - 63/1 um, 8 fingers, commit bb22b81
    * - DRC
-     - no violation in the kit's KLayout deck or in Magic's full rules
+     - no violation in the PDK's KLayout deck or in Magic's full rules
+     - no violation in the PDK's KLayout deck or in Magic's full rules
    * - LVS
      - 4 devices and 8 ports match, after parallel fingers are merged
+     - 4 devices and 8 ports match
    * - Extraction
      - 119.1 fF of wiring capacitance
+     - 145.2 fF of wiring capacitance
    * - Area
      - 815.96 um2, 40.88 um by 19.96 um
+     - 931.70 um2, 52.24 um by 17.835 um

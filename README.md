@@ -8,7 +8,8 @@ xschem, draws the layouts with klayout.db from its own primitives and hands both
 This release builds the gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, sizes the amplifier `bufcore` from
 them and checks its predictions against ngspice, sizes the three-stage trim ladder `trimladder`, draws `bufcore`,
 `trimladder`, the input pair `trimpair` and a test row of nfet_01v8 fingers `nfetrow` as schematics, runs the ladder
-testbench in sign-off, lays out `trimpair` and `nfetrow`, and reads the specification. The user guide is in `doc/`.
+testbench in sign-off, lays out `trimpair` and `nfetrow`, and reads the specification. The user guide is in `doc/`,
+starting from `doc/index.rst`.
 
 ## Set-up
 
@@ -26,8 +27,8 @@ test requirements, sweeps the device tables and passes the tests. Both install t
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows |
-| xschem | netlists the schematics, with the kit's xschemrc |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows |
+| xschem | netlists the schematics, with the PDK's xschemrc |
 | Magic, Netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
 | ngspice 45 | simulation, and the sweep of the device tables |
 | Python 3.11 with pip | the tool itself, with Jinja2, klayout, NumPy, SciPy, pygmid and Matplotlib from PyPI, and pytest with pytest-xdist for the tests |
@@ -39,7 +40,7 @@ that everything that failed stands on the list of open items in `signoff/pending
 The device tables are written in pygmid's format and read through pygmid's lookup. pygmid extrapolates without
 warning outside its grid, so artrim checks every lookup against the table's axes and against the gm/ID or ID/W
 that the device reaches, and refuses one outside. The sizing step minimises the quiescent current with SciPy's
-SLSQP optimiser under the specification's rows at every corner.
+SLSQP optimiser under the specification rows at every corner.
 
 ## Commands
 
@@ -61,26 +62,36 @@ SLSQP optimiser under the specification's rows at every corner.
 
 ## Run times
 
-The times below come from runs on this machine, which has 8 cores. Each names the commit it ran at.
+The times below come from runs on this machine, which has 8 cores. Each names the commit it ran at, newest first.
+Each `.ci/run` ran on a clean clone with an empty HOME, from commit 411e0d1 on with a copy of the shared folder beside
+it.
 
-| Run | Commit | Wall time |
+| Run | Commit | Time |
 |---|---|---|
-| `.ci/run` on a clean clone with an empty HOME, package install and table sweep included | 38d295f | 260 s |
-| `.ci/run` on another clean clone with an empty HOME, held to 2 cores with `taskset -c 0,1` | 38d295f | 729 s |
-| `make tables` within the first of those runs, 80 ngspice runs on 8 cores | 38d295f | 189 s |
-| `make tables` within the second, on 2 cores | 38d295f | 655 s |
-| `signoff run signoff/trimbuf.toml` on built files | 552fdb6 | 8.6 s |
-| `.ci/run` on a clean clone with an empty HOME, with the sizing, the prediction check and the loop and supply testbenches | 06d7e6e | 686 s |
-| `.ci/run` on another clean clone with an empty HOME, held to 2 cores with `taskset -c 0,1` | 06d7e6e | 1076 s |
-| `make size` within the first of those runs, on 8 cores | 06d7e6e | 103 s |
-| `make size` within the second, on 2 cores | 06d7e6e | 112 s |
-| `.ci/run` on a clean clone with a copy of the shared folder beside it and an empty HOME, with the ladder testbench of 1,472 operating points a run (its lock check fails on the later lock) | 411e0d1 | 2049 s |
-| `.ci/run` on another such clone, held to 2 cores with `taskset -c 0,1` | 411e0d1 | 3359 s |
-| `.ci/run` on a clean clone as above, with the ladder testbench of 512 operating points, the light model cards and the tests side by side | eef394d | 729 s |
-| `.ci/run` on another such clone, held to 2 cores with `taskset -c 0,1` | afb8709 | 1619 s |
-| the tests within the first of the last two runs, eight side by side | eef394d | 159 s |
-| `make tables` within the same run, on 8 cores | eef394d | 65 s |
-| the ten runs of the ladder testbench within the same run, each from its start to its end, summed | eef394d | 1088 s |
+| `python -m artrim ladder-bench` at tt and 1.98 V on one core, beside the run below on another core, wall time | 0675056 | 72 s |
+| `python -m artrim ladder-bench` at sf and 1.98 V on one core, wall time | 0675056 | 190 s |
+| `.ci/run` with the ladder testbench of 512 operating points a run and the tests side by side, wall time | bb22b81 | 966 s |
+| the ten runs of the ladder testbench within that run, eight side by side, 77 s to 204 s each with sf at 1.98 V the longest, summed | bb22b81 | 1,031 s |
+| `.ci/run` held to 2 cores with `taskset -c 0,1`, wall time | afb8709 | 1,619 s |
+| `.ci/run` with the ladder testbench of 512 operating points, the light model cards and the tests side by side, wall time | eef394d | 729 s |
+| the tests within that run, eight side by side, wall time | eef394d | 159 s |
+| the 80 ngspice runs of `make tables` within the same run, on 8 cores, as the command counts them | eef394d | 65 s |
+| the ten runs of the ladder testbench within the same run, each from its start to its end, summed | eef394d | 1,088 s |
+| the ladder testbench at tt and 1.62 V, one core, CPU time, against 906 s for the testbench of 1,472 operating points of commit 411e0d1 | working tree that became 551addd | 101 s |
+| the same at fs and 1.62 V, against 1,090 s | working tree that became 551addd | 105 s |
+| `.ci/run` with the ladder testbench of 1,472 operating points a run (its lock check fails on the later lock), wall time | 411e0d1 | 2,049 s |
+| `.ci/run` held to 2 cores with `taskset -c 0,1`, wall time | 411e0d1 | 3,359 s |
+| `.ci/run` with the sizing, the prediction check and the loop and supply testbenches, wall time | 06d7e6e | 686 s |
+| `.ci/run` held to 2 cores with `taskset -c 0,1`, wall time | 06d7e6e | 1,076 s |
+| `make size` within the first of those two runs, on 8 cores, wall time | 06d7e6e | 103 s |
+| `make size` within the second, on 2 cores, wall time | 06d7e6e | 112 s |
+| `.ci/run` with package install and table sweep, wall time | 38d295f | 260 s |
+| `.ci/run` held to 2 cores with `taskset -c 0,1`, wall time | 38d295f | 729 s |
+| `make tables` within the first of those two runs, 80 ngspice runs on 8 cores, wall time | 38d295f | 189 s |
+| `make tables` within the second, on 2 cores, wall time | 38d295f | 655 s |
+| `signoff run signoff/trimbuf.toml` on built files, wall time | 552fdb6 | 8.6 s |
 
-The design review's section on CI time gives the time of every step of these runs, and the
-ladder guide the testbench's own run times.
+The section CI time of Design review findings gives the time of every step of the runs of `.ci/run` from commit
+411e0d1 on. Trim ladder trimladder and its sizing gives the ladder testbench's own run times in its sections Results
+and Tap figure, and its comparison with the testbench of 1,472 operating points in the section Against the testbench
+of 1,472 operating points.
