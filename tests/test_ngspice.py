@@ -76,15 +76,15 @@ def test_real_transient_operating_point_fails(tmp_path):
 # Recorded output
 
 def test_recorded_iterations_are_read(tmp_path, monkeypatch):
-    deck = fake_ngspice(tmp_path, monkeypatch, "divider.log", raw="raw")
+    deck = fake_ngspice(tmp_path, monkeypatch, "divider.txt", raw="raw")
     result = run(deck, start_up=())
     assert result.iterations == 15 and result.recovered == 0
-    assert result.output == (CASES / "divider.log").read_text().split("\n", 1)[1]
+    assert result.output == (CASES / "divider.txt").read_text().split("\n", 1)[1]
     assert not (deck.parent / ".spiceinit").exists()
 
 
 def test_recovered_overflow_is_counted(tmp_path, monkeypatch):
-    deck = fake_ngspice(tmp_path, monkeypatch, "overflow.log", raw="raw")
+    deck = fake_ngspice(tmp_path, monkeypatch, "overflow.txt", raw="raw")
     pieces = []
     result = run(deck, recovered=(OVERFLOW,), on_line=pieces.append)
     assert result.recovered == 1 and result.iterations == 15
@@ -92,15 +92,15 @@ def test_recovered_overflow_is_counted(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("case, code, raw, message", [
-    ("transient_op.log", 0, "raw", "took an operating point from a transient (Note: Transient op started)"),
-    ("no_such_vector.log", 0, "raw", "Error: no such vector as v(nowhere). (error line 1 of 2)"),
-    ("unavailable_vector.log", 0, "raw", "vector nowhere is not available or has zero length"),
-    ("overflow.log", 0, "raw", "Error: exp argument out of range for xr1"),
-    ("divider.log", 1, "raw", "ngspice exited with 1"),
-    ("stopped.log", 0, "raw", "stopped before the end of the deck, with no line 'divider: done'"),
-    ("garbled_iterations.log", 0, "raw", "unparsed count of Newton iterations: Total iterations = 1S"),
-    ("divider.log", 0, None, "ngspice wrote no"),
-    ("divider.log", 0, "", "ngspice wrote an empty"),
+    ("transient_op.txt", 0, "raw", "took an operating point from a transient (Note: Transient op started)"),
+    ("no_such_vector.txt", 0, "raw", "Error: no such vector as v(nowhere). (error line 1 of 2)"),
+    ("unavailable_vector.txt", 0, "raw", "vector nowhere is not available or has zero length"),
+    ("overflow.txt", 0, "raw", "Error: exp argument out of range for xr1"),
+    ("divider.txt", 1, "raw", "ngspice exited with 1"),
+    ("stopped.txt", 0, "raw", "stopped before the end of the deck, with no line 'divider: done'"),
+    ("garbled_iterations.txt", 0, "raw", "unparsed count of Newton iterations: Total iterations = 1S"),
+    ("divider.txt", 0, None, "ngspice wrote no"),
+    ("divider.txt", 0, "", "ngspice wrote an empty"),
 ], ids=["transient_operating_point", "error_line", "unavailable_vector", "unrecovered_overflow", "exit_code",
         "no_done_line", "garbled_iterations", "missing_raw", "empty_raw"])
 def test_failed_run_fails(tmp_path, monkeypatch, case, code, raw, message):
@@ -110,7 +110,7 @@ def test_failed_run_fails(tmp_path, monkeypatch, case, code, raw, message):
 
 
 def test_stale_raw_fails(tmp_path, monkeypatch):
-    deck = fake_ngspice(tmp_path, monkeypatch, "divider.log")
+    deck = fake_ngspice(tmp_path, monkeypatch, "divider.txt")
     stale = deck.with_name("divider.raw")
     stale.write_text("from an earlier run\n")
     refused(deck, f"ngspice wrote no {stale}")
@@ -123,7 +123,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 
 def test_missing_deck_fails(tmp_path, monkeypatch):
-    deck = fake_ngspice(tmp_path, monkeypatch, "divider.log", raw="raw")
+    deck = fake_ngspice(tmp_path, monkeypatch, "divider.txt", raw="raw")
     deck.unlink()
     refused(deck, "no such deck")
 
