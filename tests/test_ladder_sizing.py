@@ -55,8 +55,9 @@ def named(evaluation, name):
 
 # Resistors
 
-def test_narrow_piece_resistance_by_hand():
-    print("res_xhigh_po_0p35 of 2.675 um by hand, with the current-crowding term of the kit's model", flush=True)
+def test_narrow_piece_resistance_against_the_formula():
+    print("res_xhigh_po_0p35 of 2.675 um against the kit's formula written out, current-crowding term included",
+          flush=True)
     weff = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
     head = 188.2 / (weff + 1.41)
     by_hand = 2000 * (2.675 - 0.0592) / weff + 2 * head
