@@ -68,6 +68,11 @@ it.
 
 | Run | Commit | Time |
 |---|---|---|
+| `.ci/run` with one ngspice runner and a module for each part of the sizing, wall time | 019dda2 | 846 s |
+| the tests within that run, eight side by side | 019dda2 | 209 s |
+| the ten runs of the ladder testbench within that run, each from its start to its end, summed | 019dda2 | 1,105 s |
+| `.ci/run` held to 2 cores with `taskset -c 0,1`, wall time | 019dda2 | 1,561 s |
+| `python -m artrim ladder-bench` at sf and 1.98 V on one core, beside the same testbench of commit bb22b81 on another core, which took 258.9 s, wall time | 0564c12 | 258.6 s |
 | `python -m artrim ladder-bench` at tt and 1.98 V on one core, beside the run below on another core, wall time | 0675056 | 72 s |
 | `python -m artrim ladder-bench` at sf and 1.98 V on one core, wall time | 0675056 | 190 s |
 | `.ci/run` with the ladder testbench of 512 operating points a run and the tests side by side, wall time | bb22b81 | 966 s |
