@@ -21,8 +21,7 @@ TABLE = "ladder_taps.csv"
 MATCH = 1e-9
 
 # ngspice output
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PROGRESS = re.compile(r"Reference value\s*:\s*(" + NUMBER + r")")
+PROGRESS = re.compile(r"Reference value\s*:\s*(" + ngspice.NUMBER + r")")
 # When a Newton iterate diverges, the kit's res_xhigh_po expression overflows and ngspice reports it as an error,
 # then steps gmin and goes on. A point that it cannot solve stops the sweep, which the row count catches.
 OVERFLOW = re.compile(r"^Error: .* out of range for ")

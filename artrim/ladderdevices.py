@@ -26,7 +26,6 @@ TAP_VOLTAGES = tuple(round(0.9 + 0.02 * index, 3) for index in range(36))  # V, 
 TOP_VOLTAGES = tuple(round(0.9 + 0.01 * index, 3) for index in range(71))  # V, 0.9 to 1.6
 LEAK_TEMPERATURES = (27.0, 125.0)
 LEAK_TAP = 1.0  # V, the lowest tap, where the junctions see the most reverse bias
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class LadderError(sizing.SizingError):
@@ -95,7 +94,7 @@ def parse_devices(corner, text, widths):
         if len(words) < 2 or words[0] != "ladder-devices" or words[1] not in ("switch", "source", "leak", "logic"):
             continue
         words = words[1:]
-        if not all(re.fullmatch(NUMBER, word) for word in words[1:]):
+        if not all(re.fullmatch(ngspice.NUMBER, word) for word in words[1:]):
             raise LadderError(f"{corner}: unreadable characterisation line: {line.strip()}")
         values = [float(word) for word in words[1:]]
         if words[0] == "switch" and len(values) == 2 + len(widths):

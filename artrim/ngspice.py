@@ -13,6 +13,7 @@ from pathlib import Path
 
 SPICE_INIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
 ONE_THREAD = ("set num_threads=1",)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"  # a number as ngspice prints it
 
 # ngspice 45 only warns of a printed vector that it does not have, and exits 0.
 ERROR = re.compile(r"^\s*error\b|\berror:|\bfailed!|\baborted\b|\btimestep too small\b|\bno such vector\b"
