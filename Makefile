@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 BUILD := build
-CELLS := trimpair nfetrow bufcore trimladder
+CELLS := trimpair nfetrow bufcore trimladder trimbuf
 DRAWN := trimpair nfetrow
 SOURCES := $(wildcard artrim/*.py artrim/layout/*.py) spec.toml
 INSTALLED := $(BUILD)/.installed
@@ -18,7 +18,8 @@ SIZING_SOURCES := artrim/sizing.py artrim/amplifier.py artrim/resistor.py artrim
 	artrim/block.py artrim/trimcode.py artrim/ngspice.py artrim/models.py artrim/curves.py artrim/design.py \
 	artrim/lookup.py templates/ladder_devices.sp.j2 spec.toml
 
-.PHONY: all install netlist gds benches tables size check-predictions figures ladder-figure spec signoff test clean
+.PHONY: all install netlist gds benches tables size check-predictions figures ladder-figure trim-figure spec signoff test \
+	clean
 
 all: netlist gds benches
 
@@ -38,7 +39,8 @@ $(BUILD)/netlist/%.spice: templates/%.sch.j2 templates/cell.sch.j2 templates/cel
 
 benches: $(BENCHES)
 
-$(BENCHES) &: templates/loop.sp.j2 templates/supply.sp.j2 artrim/benches.py design/sizes.toml spec.toml | $(INSTALLED)
+$(BENCHES) &: templates/loop.sp.j2 templates/loop_trimbuf.sp.j2 templates/supply.sp.j2 templates/opcheck.sp.j2 \
+		artrim/benches.py artrim/cells.py artrim/trimcode.py design/predictions.toml spec.toml | $(INSTALLED)
 	$(PYTHON) -m artrim benches --output $(BUILD)/benches
 
 $(BUILD)/gds/%.gds: $(SOURCES) design/sizes.toml | $(INSTALLED)
@@ -77,6 +79,20 @@ $(BUILD)/ladder/%_$(LADDER_VDD)v/ladder_taps.csv: $(DESIGN) $(BUILD)/netlist/tri
 
 doc/figures/ladder_taps.png: $(LADDER_TABLES) artrim/figures.py artrim/taptable.py
 	$(PYTHON) -m artrim figures $(foreach run,$(LADDER_RUNS),--ladder "$(run) $(LADDER_VDD) V=$(BUILD)/ladder/$(run)_$(LADDER_VDD)v/ladder_taps.csv")
+
+# The offset figure comes from one run of the trim testbench at tt and 1.8 V.
+TRIM_RUN := $(BUILD)/trim/tt_1.8v
+TRIM_NETLISTS := $(BUILD)/netlist/trimpair.spice $(BUILD)/netlist/bufcore.spice $(BUILD)/netlist/trimladder.spice \
+	$(BUILD)/netlist/trimbuf.spice
+
+trim-figure: doc/figures/trim_offsets.png
+
+$(TRIM_RUN)/trim_offsets.csv: $(DESIGN) $(TRIM_NETLISTS) artrim/trimbench.py artrim/benches.py artrim/ngspice.py \
+		artrim/models.py templates/trim.sp.j2 templates/opcheck.sp.j2
+	$(PYTHON) -m artrim trim-bench --corner tt --vdd 1.8 --netlists $(BUILD)/netlist --run $(@D)
+
+doc/figures/trim_offsets.png: $(TRIM_RUN)/trim_offsets.csv artrim/figures.py
+	$(PYTHON) -m artrim figures --trim "tt 1.8 V=$<"
 
 spec: $(INSTALLED)
 	$(PYTHON) -m artrim spec

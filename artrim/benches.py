@@ -2,11 +2,12 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
 
-from artrim import models, schematic, spec, tomlfile
+from artrim import cells, models, schematic, spec, tomlfile, trimcode
 from artrim.layout.tech import TechError
 
 PREDICTION_CORNER = "tt"
@@ -18,6 +19,17 @@ START_HZ = 0.1
 STOP_HZ = 1e9
 
 MODEL = re.compile(r"[a-z][a-z0-9_]*")
+
+# Operating-point check of trimbuf: TOP - S within the predicted range widened by this share each way, and the
+# closed-loop offset within OFFSET_MOST_V
+SPAN_MARGIN = 0.25
+OFFSET_MOST_V = 0.02
+DUT = "xdut"
+CORE = "xcore"
+LADDER = "xladder"
+
+# code of the loop and supply decks: TRIM at TRIMREF, with the fine and finer stages at their bottom
+MIDDLE_CODE = trimcode.join_code(trimcode.REFERENCE_TAP, 0, 0)
 
 
 class BenchError(Exception):
@@ -81,6 +93,107 @@ def trim_string(sizes):
             "bottom": number(bottom / current)}
 
 
+def _finite(table, where, key):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{where}.{key}: missing or not a finite number")
+    return float(value)
+
+
+def span_range(path):
+    """Least and largest TOP - S that the operating-point check accepts, in V: the range of the ladder's predicted
+    points at every corner, supply and read level, widened by SPAN_MARGIN each way."""
+    data = tomlfile.read(path, BenchError, "predictions file")
+    points = data.get("ladder_point")
+    if not isinstance(points, list) or not points:
+        raise BenchError(f"{path}: no [[ladder_point]] tables")
+    spans = []
+    for index, point in enumerate(points, start=1):
+        where = f"{path}: ladder_point[{index}]"
+        if not isinstance(point, dict):
+            raise BenchError(f"{where}: not a table")
+        span = _finite(point, where, "top_v") - _finite(point, where, "tail_v")
+        if span <= 0:
+            raise BenchError(f"{where}: top_v is not above tail_v")
+        spans.append(span)
+    return min(spans) * (1 - SPAN_MARGIN), max(spans) * (1 + SPAN_MARGIN)
+
+
+def ladder_node(net):
+    """A net of trimladder as seen from the testbench: its ports by trimbuf's nets, the others inside."""
+    port = cells.TRIMBUF_NETS["trimladder"].get(net, net)
+    if net in cells.TRIMLADDER_PORTS:
+        return port.lower()
+    return f"{DUT}.{LADDER}.{net.lower()}"
+
+
+def string_points():
+    """The points of each string of trimladder from its bottom up, by their nets."""
+    top = cells.TOP_TAP
+    coarse = ["S"] + [point for tap in range(top + 1) for point in (f"CL{tap}", f"CU{tap}")]
+    fine = [point for tap in range(top + 1) for point in (f"FL{tap}", f"FU{tap}")]
+    finer = [f"T{tap}" for tap in range(trimcode.STAGE_CODES)]
+    return {name: [cells.ladder_net(point) for point in points]
+            for name, points in (("coarse", coarse), ("fine", fine), ("finer", finer))}
+
+
+def amplifier_nodes():
+    """bufcore's inner nets, lower case, in the order of its device table."""
+    ports = set(cells.BUFCORE_PORTS)
+    nets = []
+    for _, _, drain, gate, source, _ in cells.BUFCORE_DEVICES:
+        for net in (drain, gate, source):
+            if net not in ports and net not in nets:
+                nets.append(net)
+
+    # the node between the nulling resistor and the Miller capacitor
+    nets.append("COMP")
+    return [net.lower() for net in nets]
+
+
+def block_check(predictions):
+    """What the operating-point check of trimbuf reads and the bounds that it holds."""
+    least, most = span_range(predictions)
+    nodes = [{"param": "start_out", "net": "out", "start": number(0.0)},
+             {"param": "start_tail", "net": "tail", "start": number(0.0)}]
+    nodes += [{"param": f"start_{net}", "net": f"{DUT}.{CORE}.{net}", "start": number(0.0)}
+              for net in amplifier_nodes()]
+    steps = []
+    for points in string_points().values():
+        nodes_of_string = [ladder_node(point) for point in points]
+        steps += list(zip(nodes_of_string, nodes_of_string[1:]))
+    return {"nodes": nodes, "top": ladder_node("TOP"), "tail": "tail", "out": "out", "inp": "inp",
+            "steps": steps, "span_least": number(least), "span_most": number(most),
+            "offset_most": number(OFFSET_MOST_V)}
+
+
+def code_bits(code, vdd):
+    """The code inputs of a 12-bit code, highest bit first, at CMOS levels."""
+    return [{"index": bit, "volts": number(vdd if code >> bit & 1 else 0.0)}
+            for bit in reversed(range(trimcode.CODE_BITS))]
+
+
+SIGNOFF_SETTINGS = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
+def signoff_settings(error):
+    """Run folder, corner, supply in V, header and netlist that sign-off gives a command bench, or None outside
+    sign-off."""
+    if "SIGNOFF_DIR" not in os.environ:
+        return None
+    settings = {}
+    for key in SIGNOFF_SETTINGS:
+        if not os.environ.get(key):
+            raise error(f"sign-off sets SIGNOFF_DIR but not {key}")
+        settings[key] = os.environ[key]
+    try:
+        vdd = float(settings["SIGNOFF_VDD"])
+    except ValueError:
+        raise error(f"SIGNOFF_VDD {settings['SIGNOFF_VDD']!r} is not a number") from None
+    return (Path(settings["SIGNOFF_DIR"]), settings["SIGNOFF_CORNER"], vdd, Path(settings["SIGNOFF_HEADER"]),
+            Path(settings["SIGNOFF_NETLIST"]))
+
+
 def read_name(level):
     return f"{round(level * 1000)}mv"
 
@@ -104,8 +217,15 @@ def loop_cases(specification):
 
 
 def supply_levels(specification):
+    """The read levels of the supply deck, from the highest down, as the loop deck solves them."""
     return [{"read": number(level), "read_mv": number(level * 1000), "iq": f"iq_{read_name(level)}_ua"}
-            for level in specification.read_levels]
+            for level in sorted(specification.read_levels, reverse=True)]
+
+
+def code_levels(code):
+    """The code inputs of a 12-bit code, highest bit first, each at the supply parameter or at ground."""
+    return [{"index": bit, "level": "{vdd}" if code >> bit & 1 else "0"}
+            for bit in reversed(range(trimcode.CODE_BITS))]
 
 
 def _stand_in(sizes, specification):
@@ -113,23 +233,57 @@ def _stand_in(sizes, specification):
             "string": trim_string(sizes)}
 
 
-def loop_context(sizes, specification, standalone=None, probe=None):
+def _block(specification, predictions):
+    return {"ibias": number(specification.bias_current), "code": code_levels(MIDDLE_CODE),
+            "check": block_check(predictions)}
+
+
+def _loop_runs(specification):
     cases = loop_cases(specification)
     gain_case = next(case["key"] for case in cases if case["loop_gain_case"])
-    return {**_stand_in(sizes, specification), "cases": cases, "gain_case": gain_case,
-            "points": POINTS_PER_DECADE, "start": number(START_HZ), "stop": number(STOP_HZ),
-            "standalone": standalone, "probe": probe}
+    return {"cases": cases, "gain_case": gain_case, "points": POINTS_PER_DECADE, "start": number(START_HZ),
+            "stop": number(STOP_HZ)}
 
 
-def supply_context(sizes, specification):
-    return {**_stand_in(sizes, specification), "levels": supply_levels(specification)}
+def loop_context(sizes, specification, standalone=None, probe=None):
+    """bufcore with the ladder stand-in, for the prediction check."""
+    return {**_stand_in(sizes, specification), **_loop_runs(specification), "standalone": standalone,
+            "probe": probe}
 
 
-def render_benches(sizes, specification, folder):
+def solving_order(cases):
+    """The loop cases from the highest read level down, each step changing either the read level or the load.
+
+    An operating point of the block started from the point of a higher read level at the same load converges in
+    some 30 Newton iterations; one started from a lower read level, or from another load at another read level, can
+    take dynamic gmin stepping, some 800 iterations.
+    """
+    levels = sorted({case["read_v"] for case in cases}, reverse=True)
+    ordered = []
+    for place, level in enumerate(levels):
+        at_level = [case for case in cases if case["read_v"] == level]
+        ordered += at_level[::-1] if place % 2 else at_level
+    return ordered
+
+
+def block_loop_context(specification, predictions):
+    """trimbuf with its own ladder at the middle code, every operating point checked."""
+    runs = _loop_runs(specification)
+    runs["cases"] = solving_order(runs["cases"])
+    return {**_block(specification, predictions), **runs, "standalone": None, "probe": None}
+
+
+def supply_context(specification, predictions):
+    return {**_block(specification, predictions), "levels": supply_levels(specification)}
+
+
+def render_benches(specification, predictions, folder):
     """Write the loop and supply decks that sign-off runs."""
     folder = Path(folder)
-    loop = schematic.render("loop.sp.j2", loop_context(sizes, specification), folder / "loop.sp")
-    supply = schematic.render("supply.sp.j2", supply_context(sizes, specification), folder / "supply.sp")
+    loop_deck = block_loop_context(specification, predictions)
+    supply_deck = supply_context(specification, predictions)
+    loop = schematic.render("loop_trimbuf.sp.j2", loop_deck, folder / "loop.sp")
+    supply = schematic.render("supply.sp.j2", supply_deck, folder / "supply.sp")
     return loop, supply
 
 
@@ -203,13 +357,14 @@ def render_prediction_loop(sizes, specification, bufcore, trimpair, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m artrim.benches",
                                      description="Write the loop and supply decks that sign-off runs.")
-    parser.add_argument("--sizes", default="design/sizes.toml", help="sizes (default design/sizes.toml)")
+    parser.add_argument("--predictions", default="design/predictions.toml",
+                        help="predictions with the ladder's points (default design/predictions.toml)")
     parser.add_argument("--spec", default="spec.toml", help="specification (default spec.toml)")
     parser.add_argument("--output", default="build/benches", help="folder of the decks (default build/benches)")
     args = parser.parse_args(argv)
     try:
         specification = spec.load_spec(args.spec)
-        for path in render_benches(load_sizes(args.sizes), specification, args.output):
+        for path in render_benches(specification, args.predictions, args.output):
             print(f"benches: wrote {path}", flush=True)
         return 0
     except (BenchError, spec.SpecError, schematic.NetlistError) as error:

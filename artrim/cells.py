@@ -64,6 +64,12 @@ TRIMLADDER_PORTS = ("VDD", "VSS", "S", "IBIAS", *(f"CODE[{bit}]" for bit in reve
                     "TRIM", "TRIMREF")
 RESISTORS = tuple(model for model in LIMITS_NM if model.startswith("res_xhigh_po_"))
 
+CODE_PORTS = TRIMLADDER_PORTS[4:-2]
+TRIMBUF_PORTS = ("VDD", "VSS", "IBIAS", "INP", "INN", "OUT", *CODE_PORTS, "TRIM", "TRIMREF", "TAIL")
+
+# subcircuit ports that differ from trimbuf's net of the same name
+TRIMBUF_NETS = {"trimladder": {"S": "TAIL"}}
+
 # name: model of each size in [ladder.device]
 LADDER_DEVICES = {
     "MTRIMSOURCE": "pfet_01v8",
@@ -459,6 +465,20 @@ def trimladder_context(path):
             "columns": 20, "source": ladder.path}
 
 
+def trimbuf_context(path):
+    """The amplifier and the ladder of one sizes file, wired port to port."""
+
+    # refuse a sizes file that cannot build either part
+    bufcore_context(path)
+    trimladder_context(path)
+
+    instances = []
+    for name, cell_name, ports in (("XCORE", "bufcore", BUFCORE_PORTS), ("XLADDER", "trimladder", TRIMLADDER_PORTS)):
+        nets = TRIMBUF_NETS.get(cell_name, {})
+        instances.append({"name": name, "cell": cell_name, "pins": [(port, nets.get(port, port)) for port in ports]})
+    return {"ports": TRIMBUF_PORTS, "devices": [], "instances": instances, "source": Path(path)}
+
+
 @dataclass(frozen=True)
 class Cell:
     name: str
@@ -476,6 +496,7 @@ CELLS = {
     "nfetrow": Cell("nfetrow", "nfetrow.sch.j2", nfetrow_context, nfetrow.draw, nfetrow.RowSize(), nfetrow.PORTS),
     "bufcore": Cell("bufcore", "bufcore.sch.j2", bufcore_context, None, SIZES, BUFCORE_PORTS, Path),
     "trimladder": Cell("trimladder", "trimladder.sch.j2", trimladder_context, None, SIZES, TRIMLADDER_PORTS, Path),
+    "trimbuf": Cell("trimbuf", "trimbuf.sch.j2", trimbuf_context, None, SIZES, TRIMBUF_PORTS, Path),
 }
 
 

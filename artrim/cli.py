@@ -5,14 +5,15 @@ import sys
 import time
 from pathlib import Path
 
-from artrim import benches, block, cells, design, figures, ladderbench, lookup, predictions, sizing, spec, tables
+from artrim import (benches, block, cells, design, figures, ladderbench, lookup, predictions, sizing, spec, tables,
+                    taptable, trimbench)
 from artrim.layout.primitives import LayoutError
 from artrim.layout.tech import TechError
 from artrim.layout.trimpair import PairSize
 from artrim.schematic import NetlistError
 
 REFUSALS = (spec.SpecError, cells.CellError, NetlistError, LayoutError, TechError, lookup.TableError,
-            sizing.SizingError)
+            sizing.SizingError, figures.TrimTableError, taptable.TapError)
 
 
 def parse_pair(text):
@@ -23,6 +24,15 @@ def parse_pair(text):
                         fingers=int(fingers))
     except ValueError:
         raise argparse.ArgumentTypeError(f"--pair takes W/L/fingers in um, such as 40/1/4, not {text}")
+
+
+def figure_sources(entries, option):
+    """{label: table} of the LABEL=TABLE entries of one figure option, none where the option is absent."""
+    entries = entries or []
+    sources = dict(entry.split("=", 1) for entry in entries if "=" in entry)
+    if len(sources) != len(entries):
+        parser().error(f"{option} takes LABEL=TABLE, each label once")
+    return sources
 
 
 def cell_sizes(args):
@@ -74,15 +84,19 @@ def parser():
     size_command.add_argument("--output", default="design", help="folder of sizes.toml and predictions.toml "
                                                                  "(default design)")
 
-    for name, text in (("benches", "write the loop and supply testbenches from the sizes"),
+    for name, text in (("benches", "write the loop and supply testbenches of trimbuf from the predictions"),
                        ("check-predictions", "compare the sizing's predictions with ngspice at tt"),
-                       ("ladder-bench", "simulate trimladder at every code and print the ladder's figures")):
+                       ("ladder-bench", "simulate trimladder at every code and print the ladder's figures"),
+                       ("trim-bench", "simulate trimbuf at its end, reference and coarse codes and print the trim "
+                                      "figures")):
         commands.add_parser(name, help=text, add_help=False)
 
     figure_command = commands.add_parser("figures", help="draw the figures of the user guide from the tables")
     figure_command.add_argument("--output", default="doc/figures", help="folder of the figures (default doc/figures)")
     figure_command.add_argument("--ladder", action="append", metavar="LABEL=TABLE",
                                 help="draw only the ladder's tap figure from these tap tables of the ladder bench")
+    figure_command.add_argument("--trim", action="append", metavar="LABEL=TABLE",
+                                help="draw only the offset figure from these trim tables of the trim bench")
     return result
 
 
@@ -153,6 +167,8 @@ def main(argv=None):
         return predictions.main(["--spec", args.spec, *options])
     if args.command == "ladder-bench":
         return ladderbench.main(["--spec", args.spec, *options])
+    if args.command == "trim-bench":
+        return trimbench.main(["--spec", args.spec, *options])
     if options:
         parser().error(f"unrecognized arguments: {' '.join(options)}")
     try:
@@ -166,11 +182,14 @@ def main(argv=None):
             return check_tables(specification, folder)
         if args.command == "size":
             return run_sizing(specification, Path(args.build) / "tables", args.output, args.build)
-        if args.command == "figures" and args.ladder:
-            sources = dict(entry.split("=", 1) for entry in args.ladder if "=" in entry)
-            if len(sources) != len(args.ladder):
-                parser().error("--ladder takes LABEL=TABLE")
-            print(f"figures: wrote {figures.ladder_figure(sources, Path(args.output) / 'ladder_taps.png')}")
+        if args.command == "figures" and (args.ladder or args.trim):
+            ladder_sources, trim_sources = figure_sources(args.ladder, "--ladder"), figure_sources(args.trim, "--trim")
+            if ladder_sources:
+                print(f"figures: wrote {figures.ladder_figure(ladder_sources, Path(args.output) / 'ladder_taps.png')}")
+            if trim_sources:
+                levels = [round(level * 1000, 6) for level in specification.read_levels]
+                path = figures.trim_figure(trim_sources, Path(args.output) / "trim_offsets.png", levels)
+                print(f"figures: wrote {path}")
             return 0
         if args.command == "figures":
             for path in figures.draw(specification, Path(args.build) / "tables", args.output):

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -22,9 +21,6 @@ MATCH = 1e-9
 
 # ngspice output
 PROGRESS = re.compile(r"Reference value\s*:\s*(" + ngspice.NUMBER + r")")
-# When a Newton iterate diverges, the kit's res_xhigh_po expression overflows and ngspice reports it as an error,
-# then steps gmin and goes on. A point that it cannot solve stops the sweep, which the row count catches.
-OVERFLOW = re.compile(r"^Error: .* out of range for ")
 
 
 class BenchError(Exception):
@@ -173,18 +169,10 @@ def corner_header(corner, vdd, path):
 def choose_run(args, specification):
     """Corner, supply, folder, netlist and header: from the options, or from sign-off's environment."""
     own = any(value is not None for value in (args.corner, args.vdd, args.run, args.netlist))
-    if not own and "SIGNOFF_DIR" in os.environ:
-        settings = {}
-        for key in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not os.environ.get(key):
-                raise BenchError(f"sign-off sets SIGNOFF_DIR but not {key}")
-            settings[key] = os.environ[key]
-        try:
-            vdd = float(settings["SIGNOFF_VDD"])
-        except ValueError:
-            raise BenchError(f"SIGNOFF_VDD {settings['SIGNOFF_VDD']!r} is not a number") from None
-        return Run(specification.corner(settings["SIGNOFF_CORNER"]), vdd, Path(settings["SIGNOFF_DIR"]),
-                   Path(settings["SIGNOFF_NETLIST"]), Path(settings["SIGNOFF_HEADER"]))
+    settings = None if own else benches.signoff_settings(BenchError)
+    if settings:
+        folder, corner, vdd, header, netlist = settings
+        return Run(specification.corner(corner), vdd, folder, netlist, header)
 
     corner = specification.corner(args.corner or "tt")
     vdd = args.vdd if args.vdd is not None else corner.vdd
@@ -402,7 +390,7 @@ def simulate(deck, count, start_up):
         if piece.startswith("ladder:"):
             print(piece.rstrip(), flush=True)
 
-    result = ngspice.run(deck, BenchError, "ladder: done", start_up=start_up, recovered=(OVERFLOW,),
+    result = ngspice.run(deck, BenchError, "ladder: done", start_up=start_up, recovered=(ngspice.OVERFLOW,),
                          on_line=progress)
     if result.iterations is None:
         raise BenchError(f"ngspice printed no count of Newton iterations; its output is in {result.log}")

@@ -21,6 +21,9 @@ ERROR = re.compile(r"^\s*error\b|\berror:|\bfailed!|\baborted\b|\btimestep too s
 # When gmin and source stepping both fail, ngspice 45 runs a short transient and takes its end as the operating
 # point, which need not be a DC solution. It says so only in notes on stderr and exits 0.
 TRANSIENT_OPERATING_POINT = re.compile(r"^\s*Note: Transient op started\b")
+# When a Newton iterate diverges, the kit's res_xhigh_po expression overflows and ngspice reports it as an error,
+# then steps gmin and goes on. A bench that passes this as recovered must check the solutions that it reads.
+OVERFLOW = re.compile(r"^Error: .* out of range for ")
 TOTAL = re.compile(r"^\s*Total iterations\b")
 ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$")
 

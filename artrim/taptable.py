@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from artrim.trimcode import CODES, STAGE_CODES, STAGES, join_code, split_code
+from artrim import codetable
+from artrim.trimcode import STAGE_CODES, STAGES, join_code, split_code
 
 COLUMNS = ("read_mv", "code", "coarse", "fine", "finer", "tap_uv", "trim_current_na")
 FIGURES = ("step_min_uv", "cover_pct", "cover_max_pct", "jump_max_uv", "il_change_pct")
@@ -46,99 +47,22 @@ def signoff_codes():
     return sorted(codes)
 
 
-def _number(text, path, line, column):
-    try:
-        value = float(text)
-    except ValueError:
-        raise TapError(f"{path}: line {line}: {column} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise TapError(f"{path}: line {line}: {column} {text!r} is not a finite number")
-    return value
-
-
-def _code(text, path, line, column, end):
-    value = _number(text, path, line, column)
-    if value != int(value) or not 0 <= value < end:
-        raise TapError(f"{path}: line {line}: {column} {text!r} is not a whole number from 0 to {end - 1}")
-    return int(value)
-
-
-def _rows(path):
-    """Lines of the table after its comment lines, with their line numbers."""
-    try:
-        with open(path, newline="") as stream:
-            lines = stream.read().splitlines()
-    except FileNotFoundError:
-        raise TapError(f"{path}: no such tap table") from None
-    except UnicodeDecodeError:
-        raise TapError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise TapError(f"{path}: cannot read: {error.strerror}") from None
-    numbered = [(number, line) for number, line in enumerate(lines, start=1)
-                if line.strip() and not line.startswith("#")]
-    return [(number, row) for (number, _), row in zip(numbered, csv.reader(line for _, line in numbered))]
-
-
 def read_taps(path, read_levels_mv=None, required=None):
     """The tap table of a ladder run, with at least the required codes (sign-off's by default) at every read
     level, or TapError. Codes that the run left out hold NaN."""
     required = signoff_codes() if required is None else required
-    rows = _rows(path)
-    if not rows:
-        raise TapError(f"{path}: no header line")
-
-    # header
-    number, header = rows[0]
-    header = [name.strip() for name in header]
-    missing = [name for name in COLUMNS if name not in header]
-    extra = [name for name in header if name not in COLUMNS]
-    problems = []
-    if missing:
-        problems.append(f"lacks column {', '.join(missing)}")
-    if extra:
-        problems.append(f"has unknown column {', '.join(extra)}")
-    if problems:
-        raise TapError(f"{path}: line {number}: the header {' and '.join(problems)}")
-    if len(set(header)) != len(header):
-        raise TapError(f"{path}: line {number}: the header names a column twice")
-    order = [header.index(name) for name in COLUMNS]
-
-    # rows
     entries = {}
-    for number, row in rows[1:]:
-        if len(row) != len(COLUMNS):
-            raise TapError(f"{path}: line {number}: {len(row)} fields, not {len(COLUMNS)}")
-        fields = dict(zip(COLUMNS, (row[place].strip() for place in order)))
-        level = _number(fields["read_mv"], path, number, "read_mv")
-        code = _code(fields["code"], path, number, "code", CODES)
-        stages = tuple(_code(fields[stage], path, number, stage, STAGE_CODES) for stage in STAGES)
-        if stages != split_code(code):
-            raise TapError(f"{path}: line {number}: code {code} is not coarse {stages[0]}, fine {stages[1]}, "
-                              f"finer {stages[2]}")
-        tap = _number(fields["tap_uv"], path, number, "tap_uv")
-        current = _number(fields["trim_current_na"], path, number, "trim_current_na")
-        if (level, code) in entries:
-            raise TapError(f"{path}: line {number}: a second row for code {code} at {level:g} mV")
-        entries[(level, code)] = (tap, current)
+    for key, (number, fields) in codetable.read(path, COLUMNS, TapError, "tap table").items():
+        entries[key] = tuple(codetable.number_of(fields, column, path, number, TapError)
+                             for column in ("tap_uv", "trim_current_na"))
 
     # every code at every read level
-    found = sorted({level for level, _ in entries})
-    if not found:
-        raise TapError(f"{path}: no rows")
+    found = codetable.read_levels(entries, path, read_levels_mv, TapError)
     for level in found:
         lacking = [code for code in required if (level, code) not in entries]
         if lacking:
             raise TapError(f"{path}: {len(lacking)} of the {len(required)} codes that the figures need lack a row "
-                              f"at the {level:g} mV read, the first code {lacking[0]}")
-    if read_levels_mv is not None:
-        wanted = sorted(float(level) for level in read_levels_mv)
-        absent = [level for level in wanted if level not in found]
-        unknown = [level for level in found if level not in wanted]
-        if absent:
-            raise TapError(f"{path}: no rows at the {', '.join(f'{level:g}' for level in absent)} mV read")
-        if unknown:
-            raise TapError(f"{path}: rows at {', '.join(f'{level:g}' for level in unknown)} mV, "
-                              f"which is no read level")
+                           f"at the {level:g} mV read, the first code {lacking[0]}")
     shape = (len(found), STAGE_CODES, STAGE_CODES, STAGE_CODES)
     taps, currents = np.full(shape, np.nan), np.full(shape, np.nan)
     for (level, code), (tap, current) in entries.items():

@@ -15,6 +15,7 @@ ngspice and with the specification.
    tables
    bufcore
    ladder
+   trimbuf
    trimpair
    primitives
    design_review

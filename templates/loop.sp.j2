@@ -1,4 +1,4 @@
-* loop: loop gain of bufcore as a unity-gain buffer, Tian probe at INN; written by artrim benches from templates/loop.sp.j2
+{% block title %}* loop: loop gain of bufcore as a unity-gain buffer, Tian probe at INN; written by artrim benches from templates/loop.sp.j2{% endblock %}
 {%- if standalone %}
 {%- for card in standalone.models %}
 {{ card }}
@@ -31,31 +31,36 @@ RBOTTOM bottom tail {{ string.bottom }}
 * row load, the cells in parallel and the line
 RLOAD out 0 {{ cases[0].resistance }}
 CLOAD out 0 {{ cases[0].capacitance }}
-{% endblock %}
+{% endblock %}{% block operating_point %}{% endblock %}
 * probe: series source from OUT to INN and current injection into INN
 VPROBE inn out dc 0 ac 1
 IPROBE 0 inn dc 0 ac 0
 
 .control
 set num_threads=1
+{%- block start %}{% endblock %}
 {%- for case in cases %}
 
 * case {{ case.key }}: {{ case.load }} load, {{ case.read_mv }} mV read
 echo "loop: case {{ loop.index }} of {{ loop.length }}, {{ case.load }} load at the {{ case.read_mv }} mV read"
+{%- block case scoped %}
 alter rload resistance = {{ case.resistance }}
 alter cload capacitance = {{ case.capacitance }}
 alter vinp dc = {{ case.read }}
+{%- endblock %}
 
 * voltage injection
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec {{ points }} {{ start }} {{ stop }}
+{%- block voltage_run scoped %}{% endblock %}
 set voltage_run = $curplot
 
 * current injection
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec {{ points }} {{ start }} {{ stop }}
+{%- block current_run scoped %}{% endblock %}
 
 * loop gain by Tian's formula
 let v1 = {$voltage_run}.v(inn)
@@ -97,6 +102,7 @@ set gain_db = "$&{{ case.gain }}"
 echo "gain_db = $gain_db"
 echo "pm_deg = $pm_least"
 echo "ugf_hz = $ugf_least"
+{%- block end %}{% endblock %}
 {%- if standalone %}
 echo "loop: done"
 {%- endif %}
