@@ -28,8 +28,8 @@ DUT = "xdut"
 CORE = "xcore"
 LADDER = "xladder"
 
-# code of the loop and supply decks: TRIM at TRIMREF, with the fine and finer stages at their bottom
-MIDDLE_CODE = trimcode.join_code(trimcode.REFERENCE_TAP, 0, 0)
+# code of the loop and supply decks
+MIDDLE_CODE = trimcode.REFERENCE_CODE
 
 
 class BenchError(Exception):
@@ -167,10 +167,10 @@ def block_check(predictions):
             "offset_most": number(OFFSET_MOST_V)}
 
 
-def code_bits(code, vdd):
-    """The code inputs of a 12-bit code, highest bit first, at CMOS levels."""
-    return [{"index": bit, "volts": number(vdd if code >> bit & 1 else 0.0)}
-            for bit in reversed(range(trimcode.CODE_BITS))]
+def code_levels(code, high="{vdd}"):
+    """The code inputs of a 12-bit code, highest bit first, each at high, the supply parameter by default, or at
+    ground."""
+    return [{"index": bit, "level": high if code >> bit & 1 else "0"} for bit in reversed(range(trimcode.CODE_BITS))]
 
 
 SIGNOFF_SETTINGS = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -220,12 +220,6 @@ def supply_levels(specification):
     """The read levels of the supply deck, from the highest down, as the loop deck solves them."""
     return [{"read": number(level), "read_mv": number(level * 1000), "iq": f"iq_{read_name(level)}_ua"}
             for level in sorted(specification.read_levels, reverse=True)]
-
-
-def code_levels(code):
-    """The code inputs of a 12-bit code, highest bit first, each at the supply parameter or at ground."""
-    return [{"index": bit, "level": "{vdd}" if code >> bit & 1 else "0"}
-            for bit in reversed(range(trimcode.CODE_BITS))]
 
 
 def _stand_in(sizes, specification):

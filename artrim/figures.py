@@ -143,7 +143,7 @@ def read_trim_offsets(path, read_levels_mv=None):
                        for level in found])
     top = np.array([[offsets[(level, trimcode.join_code(coarse, end, end))] for coarse in coarse_codes]
                     for level in found])
-    reference = np.array([offsets[(level, trimbench.reference_code())] for level in found])
+    reference = np.array([offsets[(level, trimcode.REFERENCE_CODE)] for level in found])
     return TrimTable(str(path), tuple(found), bottom, top, reference)
 
 
@@ -161,7 +161,7 @@ def trim_figure(sources, path, read_levels_mv=None):
     figure, panels = pyplot.subplots(1, len(levels), figsize=(6 * len(levels), 4.5), layout="constrained",
                                      squeeze=False)
     codes = np.arange(trimcode.STAGE_CODES)
-    reference = trimcode.split_code(trimbench.reference_code())
+    reference = trimcode.split_code(trimcode.REFERENCE_CODE)
     colours = itertools.cycle(matplotlib.rcParams["axes.prop_cycle"].by_key()["color"])
     for (label, table), colour in zip(read.items(), colours):
         for index, read_mv in enumerate(table.read_levels_mv):

@@ -66,18 +66,13 @@ class Figure:
     where: str
 
 
-def reference_code():
-    """The code whose TRIM is nearest TRIMREF: the reference tap with the fine and finer stages at their bottom."""
-    return trimcode.join_code(trimcode.REFERENCE_TAP, 0, 0)
-
-
 def end_codes():
     return trimcode.join_code(0, 0, 0), trimcode.join_code(END, END, END)
 
 
 def bench_codes():
     """The reference code, then every coarse code with the fine and finer stages at both ends."""
-    codes = [reference_code()]
+    codes = [trimcode.REFERENCE_CODE]
     for coarse in range(trimcode.STAGE_CODES):
         for code in (trimcode.join_code(coarse, 0, 0), trimcode.join_code(coarse, END, END)):
             if code not in codes:
@@ -139,7 +134,7 @@ def render_deck(run, specification, header, predictions, codes, path):
         level["points"] = []
     for place, point in enumerate(points):
         levels[point.level]["points"].append({"place": place, "label": point.label,
-                                              "bits": benches.code_bits(point.code, run.vdd)})
+                                              "bits": benches.code_levels(point.code, benches.number(run.vdd))})
     load = specification.all_hrs
 
     # Run the highest read level first: started from its solution, the first point of a lower level takes about 30
@@ -147,7 +142,7 @@ def render_deck(run, specification, header, predictions, codes, path):
     order = sorted(levels, key=lambda level: float(level["read"]), reverse=True)
     context = {"header": str(Path(header).resolve()), "netlists": [str(path.resolve()) for path in run.netlists],
                "vdd": benches.number(run.vdd), "ibias": benches.number(specification.bias_current),
-               "levels": order, "reference": {"bits": benches.code_bits(reference_code(), run.vdd)},
+               "levels": order, "reference": {"bits": benches.code_levels(trimcode.REFERENCE_CODE, benches.number(run.vdd))},
                "code_bits": list(reversed(range(trimcode.CODE_BITS))),
                "load": {"resistance": benches.number(load.resistance),
                         "capacitance": benches.number(load.capacitance)},
@@ -198,10 +193,10 @@ def trim_range(offsets):
     least = None
     for read_mv, by_code in offsets.items():
         for code, name in ((low, "lowest"), (high, "highest")):
-            for needed in (reference_code(), code):
+            for needed in (trimcode.REFERENCE_CODE, code):
                 if needed not in by_code:
                     raise TrimError(f"no offset at code {Point(0, needed).label} at the {read_mv:g} mV read")
-            change = abs(by_code[code] - by_code[reference_code()]) * 1e3
+            change = abs(by_code[code] - by_code[trimcode.REFERENCE_CODE]) * 1e3
             if least is None or change < least.value:
                 least = Figure("range_mv", change, f"from the reference code to the {name} code at the "
                                                    f"{read_mv:g} mV read")

@@ -16,3 +16,7 @@ def split_code(code):
 
 def join_code(coarse, fine, finer):
     return (coarse * STAGE_CODES + fine) * STAGE_CODES + finer
+
+
+# the code whose TRIM is nearest TRIMREF: the reference tap with the fine and finer stages at their bottom
+REFERENCE_CODE = join_code(REFERENCE_TAP, 0, 0)

@@ -3,7 +3,7 @@
 {%- macro applied(level, point) %}
 alter vinp dc = {{ level.read }}
 {%- for bit in point.bits %}
-alter vcode{{ bit.index }} dc = {{ bit.volts }}
+alter vcode{{ bit.index }} dc = {{ bit.level }}
 {%- endfor %}
 {%- endmacro %}
 .include "{{ header }}"

@@ -103,7 +103,7 @@ def test_solving_order_changes_one_thing_a_step(levels):
 
 
 def test_decks_run_at_the_middle_code(tmp_path, specification):
-    assert benches.MIDDLE_CODE == trimbench.reference_code() == 2048
+    assert benches.MIDDLE_CODE == trimcode.REFERENCE_CODE == 2048
     for deck in benches.render_benches(specification, PREDICTIONS, tmp_path):
         text = deck.read_text()
         print(f"{deck.name}: code sources {CODE_SOURCES.count('{vdd}')} at the supply", flush=True)
@@ -118,11 +118,16 @@ def test_code_levels(code, high):
     assert all(level["level"] == "0" for level in levels if level["index"] not in high)
 
 
+def test_code_levels_at_a_number():
+    levels = benches.code_levels(2049, "1.62")
+    assert [level["level"] for level in levels] == ["1.62"] + ["0"] * 10 + ["1.62"]
+
+
 def test_decks_that_hold_the_ladder_carry_no_rshunt(tmp_path, specification):
     loop, supply = benches.render_benches(specification, PREDICTIONS, tmp_path)
     run = trimbench.Run(specification.corner("tt"), 1.8, tmp_path, (tmp_path / "trimbuf.spice",), None)
     trim, _ = trimbench.render_deck(run, specification, tmp_path / "header.spice", PREDICTIONS,
-                                    [trimbench.reference_code()], tmp_path / "trim.sp")
+                                    [trimcode.REFERENCE_CODE], tmp_path / "trim.sp")
     for deck in (loop, supply, trim):
         text = deck.read_text()
         instances = [line for line in text.splitlines() if line.startswith("XDUT ")]

@@ -22,7 +22,7 @@ PREDICTIONS = ROOT / "design" / "predictions.toml"
 SPECIFICATION = load_spec(ROOT / "spec.toml")
 RANGE_LIMIT_MV = SPECIFICATION.row("trim_range").min
 
-REFERENCE = trimbench.reference_code()
+REFERENCE = trimcode.REFERENCE_CODE
 LOWEST, HIGHEST = trimbench.end_codes()
 FINER_TOP = join_code(trimcode.REFERENCE_TAP, 0, trimcode.STAGE_CODES - 1)
 

@@ -4,7 +4,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from artrim import benches, cells, ngspice, spec, trimbench
+from artrim import benches, cells, ngspice, spec, trimbench, trimcode
 
 ROOT = Path(__file__).resolve().parents[3]
 FOLDER = Path(__file__).resolve().parent
@@ -54,7 +54,7 @@ def main():
     specification = spec.load_spec(ROOT / "spec.toml")
     check = benches.block_check(PREDICTIONS)
     nodes = checked_nodes(check)
-    code = trimbench.reference_code()
+    code = trimcode.REFERENCE_CODE
     read_mv = specification.read_levels[0] * 1000
     with tempfile.TemporaryDirectory(prefix="sound_point_") as scratch:
         folder = Path(scratch)
