@@ -269,11 +269,14 @@ recorded at commit 912c22e.
 Testbenches
 -----------
 
-Run ``make benches`` to write the two testbenches of bufcore from the sizes
-into ``build/benches/``. Both stand in for the ladder with a pfet_01v8
-trim-current source of the sizes' ``[trim]`` current and an ideal resistor
-string from its drain to TAIL, with TRIM and TRIMREF at the middle of the
-span.
+Run ``make benches`` to write the loop and supply testbenches into
+``build/benches/``. Both hold the whole block trimbuf, bufcore with the real
+trimladder at the middle code (8, 0, 0), and check every operating point
+before they read a figure. Read buffer trimbuf and its testbenches describes
+the block and that check. The prediction check alone still runs bufcore with
+a stand-in for the ladder, a pfet_01v8 trim-current source of the sizes'
+``[trim]`` current and an ideal resistor string from its drain to TAIL, with
+TRIM and TRIMREF at the middle of the span.
 
 .. list-table::
    :header-rows: 1
@@ -292,8 +295,8 @@ span.
        are in it.
 
 Sign-off runs both at every corner, the loop at 1.62 V and 1.98 V and the
-supply at 1.8 V. Their specification rows wait on the pending list until the
-whole block is laid out.
+supply at 1.8 V. Their specification rows are met on the schematic and wait on
+the pending list until the whole block is laid out.
 
 Results
 -------

@@ -22,8 +22,11 @@ trimladder and its ladder testbench with two goals cover DR1, DR12, R3-4 and
 R3-5, and the ladder's share of the drift in R2-1 and R3-1. The ladder sizing
 chooses the trim-current source and holds the change of I_L between the read
 levels to 1.2 % and the source's headroom at every corner and supply, as Trim
-ladder trimladder and its sizing shows in its section Constraints. Everything
-else that an entry names is marked as not built yet.
+ladder trimladder and its sizing shows in its section Constraints. The whole
+block trimbuf with its trim, supply and loop testbenches holds the
+trim_range, junction_bias, quiescent_current, loop_gain and phase_margin rows
+at schematic level, as Read buffer trimbuf and its testbenches shows.
+Everything else that an entry names is marked as not built yet.
 
 Findings
 --------
@@ -148,7 +151,10 @@ Findings
      - The CI run time recorded by every landing, and the times of every
        step, testbench and fault in `CI time`_. The 2-core case stays open,
        because the cal testbench alone, with its two fault entries, is estimated
-       at 36 to 64 minutes on 8 cores and two to four hours on 2 cores.
+       at 36 to 64 minutes on 8 cores and two to four hours on 2 cores with
+       every operating point from scratch. Started from checked points, as the
+       testbenches of the whole block are, the estimate is about 13 minutes on
+       8 cores and 50 minutes on 2 cores.
    * - DR9
      - Sign-off fails a figure that meets a lone maximum only by its sign. A
        signed residual_uv therefore fails the samples of one sign or passes a
@@ -156,8 +162,10 @@ Findings
      - Serious for residual_uv, minor for forward_mv
      - residual_uv and step_uv are printed as magnitudes. forward_mv stays
        signed and is listed in as_printed of the trim testbench.
-     - Not built yet. The residual_offset and search_step rows of the cal
-       testbench, and the junction_bias row of the trim testbench.
+     - The trim testbench prints forward_mv signed, lists it in as_printed,
+       and the junction_bias row holds at schematic level at every corner and
+       both supplies. Not built yet are the residual_offset and search_step
+       rows of the cal testbench.
    * - DR10
      - The calibration condition was not stated. OUT minus INP also holds the
        finite-gain error V_read / (1 + A), which grows with the read level.
@@ -175,9 +183,10 @@ Findings
      - The sizing sets the coarse span to cover 4.5 sigma of the predicted
        offset at every corner.
      - The sizing step, which sets the span to 4.5 sigma of the predicted
-       offset, and at least the trim_range row, at every corner. Not built
-       yet are the trim_range row of the trim testbench and the 400-sample
-       Monte Carlo target.
+       offset, and the trim_range row of the trim testbench, which holds at
+       schematic level at every corner and both supplies. Its least, 6.41 mV
+       at ff and 1.62 V in the sign-off run of commit 88aa441, is the low
+       resistor corner. Not built yet is the 400-sample Monte Carlo target.
    * - DR12
      - The tree switches have about twice the resistance at the 50 mV read
        as at the 300 mV read. A ladder testbench at one S level misses the worst
@@ -263,8 +272,9 @@ Findings
      - The sizing step holds the quiescent current of buffer and ladder to
        30 uA at 1.8 V at both read levels, with the output sink booked at
        its larger current. The supply testbench prints iq_ua as the larger of
-       the two read levels. The quiescent_current row also needs the whole
-       block, which is not built yet.
+       the two read levels, on the whole block. The quiescent_current row
+       holds at schematic level, at most 16.68 uA at ff in the sign-off run
+       of commit 88aa441.
    * - R3-4
      - ss and 1.62 V with a coarse span of 4.5 sigma. That span is about
        79 mV of body voltage at the low resistor corner and 91 mV at the
@@ -319,8 +329,11 @@ Findings
        ngspice's selection of a section with ``.lib``, which only the
        project's own decks used. Loading is therefore no part of the budget.
        The cost is the operating point. One of the whole block after a code
-       change takes 700 to 1,000 Newton iterations from scratch, so the cal
-       testbench still cannot fit 60 minutes on 2 cores.
+       change takes 700 to 1,000 Newton iterations from scratch. Started
+       through nodesets from a checked point of the same load and read level,
+       as the testbenches of the whole block now do, it takes about 25, which
+       would cut the cal testbench to about 50 minutes on 2 cores by the
+       estimate in `CI time`_, still too much for the whole run there.
 
 
 Trim current across the read levels
@@ -735,13 +748,30 @@ plan counts. The table gives estimates from the timed run.
      - 16 to 28 minutes
      - 65 to 112 minutes
 
+Since commit 88aa441 the testbenches of the whole block start every
+operating point after their first from a checked one, through nodesets on the
+amplifier's nodes, as Read buffer trimbuf and its testbenches describes in its
+section Starting points. There a code change costs 22 to 35 Newton iterations
+and about 0.35 s, against 700 to 1,000 iterations and about 5 s from scratch.
+A run of the trim testbench, one model load, one operating point from scratch
+and 63 started from checked ones, took 34.5 s to 46.1 s in the sign-off run of
+that commit, eight runs side by side. If the cal testbench starts its points
+the same way, a sample of twelve operating points would take about 5 s for
+the first and 4 s for the rest, about 10 s with the model load. That is about
+6,000 s of CPU time for 600 runs, about 13 minutes on 8 cores and 50 minutes
+on 2 cores. This is an estimate from the trim testbench's cost per operating
+point, not a timed calibration run.
+
 The sampled ladder testbench reads a few operating points of trimladder per
 sample, 40 samples at two supplies, at about 0.1 s to 0.15 s an operating
 point from scratch as recorded at commit bb22b81, a few minutes of CPU in
 all. After extraction every testbench runs on netlists with the wiring's
 capacitance, which changes no operating point but adds nodes. The ladder
 testbench, 1,031 s of its ten runs at commit bb22b81 on 8 cores, is the one
-to watch there. The budget of 60 minutes on 8 cores
-therefore holds the present run with the cal testbench at five to eight
-operating points a sample, but not the aim of 25 minutes, and 2 cores cannot
-hold it.
+to watch there. With every operating point from scratch, the budget of 60
+minutes on 8 cores would hold the present run with the cal testbench at five
+to eight operating points a sample, but not the aim of 25 minutes, and
+2 cores could not hold it. Started from checked points, the cal testbench
+would add about 13 minutes on 8 cores to the run of 949 s at commit 88aa441,
+over the aim of 25 minutes, and about 50 minutes on 2 cores, which still
+cannot hold the whole run within 60 minutes.

@@ -52,8 +52,8 @@ through make, which chains the steps. Each step reads files and writes files.
    * - ``python -m artrim layout [CELL ...]``
      - Draws each cell with klayout.db into ``build/gds/CELL.gds``.
    * - ``python -m artrim benches``
-     - Writes the loop and supply testbenches from the sizes into
-       ``build/benches/``.
+     - Writes the loop and supply testbenches of trimbuf from the
+       predictions into ``build/benches/``.
    * - ``python -m artrim check-predictions``
      - Simulates bufcore at tt with ngspice and compares the loop gain, the
        unity-gain frequency and gmb/gm with the predictions.
@@ -62,10 +62,18 @@ through make, which chains the steps. Each step reads files and writes files.
        that hold its figures at both read levels, one corner and one supply,
        writes the tap table and prints the ladder's figures. Sign-off runs it
        at every corner and supply.
+   * - ``python -m artrim trim-bench``
+     - Runs the trim testbench, which simulates trimbuf as a unity-gain
+       buffer at its reference code and at every coarse code with the stages
+       below at both ends, at both read levels, one corner and one supply,
+       writes the trim table and prints range_mv and forward_mv. Sign-off
+       runs it at every corner and supply.
    * - ``python -m artrim figures``
      - Draws the figure of the device tables into ``doc/figures/``. With
        ``--ladder LABEL=TABLE`` it draws the ladder's tap figure from tap
-       tables of the ladder testbench instead.
+       tables of the ladder testbench instead, and with ``--trim
+       LABEL=TABLE`` the offset figure from trim tables of the trim
+       testbench.
 
 The netlist and layout commands size trimpair from the ``[pair]`` table of
 ``design/sizes.toml``, which bufcore's netlist needs as well. ``--sizes``

@@ -246,22 +246,34 @@ Starting points
 ~~~~~~~~~~~~~~~
 
 Solved from scratch, every operating point of the block takes dynamic gmin
-stepping. The testbenches therefore solve the first point of each read level
-from scratch, check it, and keep the voltages of the amplifier's nodes, OUT,
-TAIL and bufcore's inner nets, as the nodesets of the points that follow at
-the same read level and load. The ladder's nodes get none.
+stepping, about 1,000 Newton iterations. A testbench therefore solves its
+first point from scratch, checks it, and keeps the voltages of the
+amplifier's nodes, OUT, TAIL and bufcore's inner nets, as the nodesets of the
+points that follow. The nodesets are parameters, which ``alterparam`` and
+``reset`` set from the checked point. After each change of read level or load
+the testbench keeps the new checked point in the same way. The ladder's nodes
+get no nodesets.
 
-In a copy of the trim testbench's deck at tt and 1.8 V that printed the
-Newton iterations of every operating point, the first point of the read level
-took 1,018 iterations at the 50 mV read and 1,139 at the 300 mV read. The
-64 points that followed from the checked point took 22 to 35 iterations each,
-26.7 on average. In a second copy with the nodesets taken out, the 28 points
-after the first at the 50 mV read took 629 to 1,017 iterations each, 840 on
-average. The 29th, code (14, 0, 0), landed on a false solution with
-OUT - INP at 1.748 V, missed the check again after ``noopiter``, and ended the
-run after 103 s. Both copies were made from the deck of the run in the section
-Results at tt and ran in a folder outside the repository, and they are not
-kept.
+A point started from the solution at a higher read level converges in about
+30 iterations, and one started from a lower read level's takes gmin stepping
+again. The testbenches therefore run the 300 mV read first. The loop
+testbench runs its cases in the order all-LRS at 300 mV, all-HRS at 300 mV,
+all-HRS at 50 mV and all-LRS at 50 mV, so that each step changes only the
+load or only the read level. Each run then solves one operating point from
+scratch.
+
+Copies of the trim testbench's deck at tt and 1.8 V, made before it ran the
+300 mV read first, printed the Newton iterations of every operating point.
+The first point of each read level took 1,018 iterations at the 50 mV read
+and 1,139 at the 300 mV read, and the 64 points that followed from a checked
+point took 22 to 35 iterations each, 26.7 on average. In a copy with the
+nodesets taken out, the 28 points after the first at the 50 mV read took 629
+to 1,017 iterations each, 840 on average. The 29th, code (14, 0, 0), landed on
+a false solution with OUT - INP at 1.748 V, missed the check again after
+``noopiter``, and ended the run after 103 s. The copies ran in a folder
+outside the repository and are not kept. With the 300 mV read first, the
+testbench took 28.4 s at tt and 1.8 V against 35.9 s before, and wrote the
+same trim table.
 
 Offset figure
 -------------
@@ -280,9 +292,8 @@ it has one, the line.
    all-HRS load, at the 50 mV read on the left and the 300 mV read on the
    right. Filled circles have the fine and finer codes at 0, open triangles at
    15, and the star marks the reference code (8, 0, 0).
-   One run of the trim testbench at tt and 1.8 V made it, on the working tree
-   of commit 248b987 with trimbuf and its testbench added, and
-   ``python -m artrim figures --trim`` drew it from its trim table.
+   One run of the trim testbench at tt and 1.8 V at commit 88aa441 made it,
+   and ``python -m artrim figures --trim`` drew it from its trim table.
 
 Each coarse code lowers the offset by one coarse step, and the fine and finer
 stages cover that step from each coarse code. The point of a coarse
@@ -294,8 +305,9 @@ Results at tt
 
 The figures below come from the run of the figure,
 ``python -m artrim trim-bench --corner tt --vdd 1.8`` with ngspice 45 on one
-core, on the same working tree. A second run through the Makefile lines of
-``make trim-figure`` wrote the same trim table.
+core at commit 88aa441. Runs on the working tree before that commit, one
+through the Makefile lines of ``make trim-figure``, wrote the same trim
+table.
 
 .. list-table::
    :header-rows: 1
@@ -349,11 +361,125 @@ testbench printed these figures.
 Sign-off runs the trim testbench at 1.62 V and 1.98 V, so these figures at
 1.8 V stand for no row, but both lie on the right side of the limits of
 trim_range and junction_bias. The run solved 64 operating points and none of
-them again. Its ngspice run took 38.4 s, as the testbench printed it, and the
-whole command 41.4 s of wall time.
+them again, with one model load, in 36 s of wall time.
 
 Results at every corner and supply
 ----------------------------------
 
-The figures of every corner and supply will come from a sign-off run, which
-will stand with its commit in the table of run times of the README.
+The sign-off run of ``.ci/run`` at commit 88aa441, on a clean clone on
+8 cores, gave these figures of the schematic. Every row holds at every corner
+and supply, and the figure nearest its limit stands in bold.
+
+.. list-table:: Trim and loop testbenches
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner, supply
+     - range_mv
+     - forward_mv
+     - gain_db
+     - pm_deg
+   * - tt, 1.62 V
+     - 7.453
+     - -20.381
+     - 77.58
+     - 70.57
+   * - tt, 1.98 V
+     - 7.481
+     - -20.462
+     - 80.00
+     - 70.83
+   * - ss, 1.62 V
+     - 8.471
+     - -23.295
+     - 77.20
+     - 77.09
+   * - ss, 1.98 V
+     - 8.506
+     - -23.400
+     - 79.87
+     - 77.48
+   * - ff, 1.62 V
+     - **6.408**
+     - **-17.428**
+     - 77.57
+     - **62.91**
+   * - ff, 1.98 V
+     - 6.430
+     - -17.490
+     - 79.79
+     - 63.09
+   * - sf, 1.62 V
+     - 7.363
+     - -20.095
+     - **76.71**
+     - 71.05
+   * - sf, 1.98 V
+     - 7.397
+     - -20.195
+     - 79.52
+     - 71.37
+   * - fs, 1.62 V
+     - 7.542
+     - -20.664
+     - 78.27
+     - 70.17
+   * - fs, 1.98 V
+     - 7.566
+     - -20.733
+     - 80.40
+     - 70.39
+
+.. list-table:: Supply testbench at 1.8 V
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 16.642 uA
+     - 16.629 uA
+     - **16.677 uA**
+     - 16.670 uA
+     - 16.627 uA
+
+The limits are 5 mV for range_mv, 0 mV for forward_mv, 50 dB for gain_db,
+55 degrees for pm_deg and 30 uA for iq_ua. The trim range is least at ff,
+where the PDK's low resistor corner shortens the ladder's span. The ladder
+sizing's own figure for it, the smaller half of the coarse span times the
+predicted gmb/gm in ``design/predictions.toml``, is 6.407 mV at ff, 1.62 V
+and the 300 mV read, against 6.408 mV simulated. The least phase margin,
+62.91 degrees at ff and 1.62 V, is the all-HRS load at the 300 mV read. The
+supply current lies 0.6 % above the sum of the branch currents that the
+sizing predicts at the 50 mV read and 0.05 % above it at the 300 mV read, at
+tt.
+
+.. list-table:: Run times within that sign-off run, eight runs side by side
+   :header-rows: 1
+   :widths: 16 20 20 22 22
+
+   * - Testbench
+     - Runs
+     - Operating points a run
+     - Wall time a run
+     - Summed
+   * - trim
+     - 10, one model load each
+     - 64, and 0 solved again
+     - 34.5 s to 46.1 s
+     - 384 s
+   * - loop
+     - 10, one model load each
+     - 4 checked, and 0 solved again
+     - 12.0 s to 17.0 s
+     - 137 s
+   * - supply
+     - 5, one model load each
+     - 2, and 0 solved again
+     - 5.9 s to 9.1 s
+     - 38 s
+
+Each loop run also checks the operating points of its eight AC runs, and
+each run solves one operating point from scratch.

@@ -7,8 +7,9 @@ xschem, draws the layouts with klayout.db from its own primitives and hands both
 
 This release builds the gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, sizes the amplifier `bufcore` from
 them and checks its predictions against ngspice, sizes the three-stage trim ladder `trimladder`, draws `bufcore`,
-`trimladder`, the input pair `trimpair` and a test row of nfet_01v8 fingers `nfetrow` as schematics, runs the ladder
-testbench in sign-off, lays out `trimpair` and `nfetrow`, and reads the specification. The user guide is in `doc/`,
+`trimladder`, the whole block `trimbuf`, the input pair `trimpair` and a test row of nfet_01v8 fingers `nfetrow` as
+schematics, runs the ladder testbench and the trim, loop and supply testbenches of `trimbuf` in sign-off, lays out
+`trimpair` and `nfetrow`, and reads the specification. The user guide is in `doc/`,
 starting from `doc/index.rst`.
 
 ## Set-up
@@ -50,8 +51,10 @@ SLSQP optimiser under the specification rows at every corner.
 | `make check-predictions` | compares the predictions with ngspice at tt on the schematic netlist |
 | `make ladder-figure` | runs the ladder testbench at tt and sf, both at 1.98 V, and draws `doc/figures/ladder_taps.png` |
 | `python -m artrim ladder-bench --corner sf --vdd 1.98` | the ladder testbench outside sign-off, into `build/ladder/` |
+| `make trim-figure` | runs the trim testbench at tt and 1.8 V and draws `doc/figures/trim_offsets.png` |
+| `python -m artrim trim-bench --corner ff --vdd 1.62` | the trim testbench of `trimbuf` outside sign-off, into `build/trim/` |
 | `make netlist` | renders `templates/*.sch.j2` to `build/xschem/` and netlists them to `build/netlist/` |
-| `make benches` | writes the loop and supply testbenches to `build/benches/` |
+| `make benches` | writes the loop and supply testbenches of `trimbuf` to `build/benches/` |
 | `make gds` | draws `build/gds/trimpair.gds` and `build/gds/nfetrow.gds` |
 | `make tables` | sweeps nfet_01v8 and pfet_01v8 at every corner into `build/tables/` and checks the tables |
 | `make figures` | draws `doc/figures/pfet_01v8_tables.png` from the tables |
@@ -68,6 +71,11 @@ it.
 
 | Run | Commit | Time |
 |---|---|---|
+| `.ci/run` with `trimbuf` and its trim, loop and supply testbenches, wall time | 88aa441 | 949 s |
+| the tests within that run, eight side by side | 88aa441 | 197 s |
+| the ten runs of the trim testbench within that run, each from its start to its end, summed | 88aa441 | 384 s |
+| the ten runs of the loop testbench and the five of the supply testbench within that run, summed | 88aa441 | 137 s and 38 s |
+| the ten runs of the ladder testbench within that run, summed | 88aa441 | 1,156 s |
 | `.ci/run` with one ngspice runner and a module for each part of the sizing, wall time | 019dda2 | 846 s |
 | the tests within that run, eight side by side | 019dda2 | 209 s |
 | the ten runs of the ladder testbench within that run, each from its start to its end, summed | 019dda2 | 1,105 s |
@@ -97,6 +105,7 @@ it.
 | `signoff run signoff/trimbuf.toml` on built files, wall time | 552fdb6 | 8.6 s |
 
 The section CI time of Design review findings gives the time of every step of the runs of `.ci/run` from commit
-411e0d1 on. Trim ladder trimladder and its sizing gives the ladder testbench's own run times in its sections Results
+411e0d1 to commit bb22b81. Read buffer trimbuf and its testbenches gives the run times of the testbenches of the whole
+block. Trim ladder trimladder and its sizing gives the ladder testbench's own run times in its sections Results
 and Tap figure, and its comparison with the testbench of 1,472 operating points in the section Against the testbench
 of 1,472 operating points.
