@@ -71,6 +71,10 @@ it.
 
 | Run | Commit | Time |
 |---|---|---|
+| `.ci/run` with one writer of the code inputs and the guide of `trimbuf`, wall time | 0e7d2d0 | 1,065 s |
+| the tests within that run, eight side by side, with the sizing runs of `tests/test_sizing_run.py` last | 0e7d2d0 | 334 s |
+| `.ci/run` held to 2 cores with `taskset -c 0,1`, wall time | 0e7d2d0 | 1,794 s |
+| the ten runs of the trim testbench within that run, two side by side, summed | 0e7d2d0 | 303 s |
 | `.ci/run` with `trimbuf` and its trim, loop and supply testbenches, wall time | 88aa441 | 949 s |
 | the tests within that run, eight side by side | 88aa441 | 197 s |
 | the ten runs of the trim testbench within that run, each from its start to its end, summed | 88aa441 | 384 s |
