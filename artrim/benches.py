@@ -338,6 +338,15 @@ def corner_models(corner, mismatch=False):
         raise BenchError(f"no model cards of corner {corner.name}: {error}") from None
 
 
+def corner_header(corner, vdd, path, generator):
+    """Models, temperature and supply of a corner in a file, for a command bench run outside sign-off."""
+    lines = [f"* models of corner {corner.name} for {generator}: process {corner.process}, res {corner.res}, "
+             f"cap {corner.cap}", *corner_models(corner), f".temp {number(corner.temp)}", f".param vdd={number(vdd)}"]
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def render_prediction_loop(sizes, specification, bufcore, trimpair, path):
     """The loop deck for a plain ngspice run at the typical corner, printing gmb/gm of MA too."""
     corner = specification.corner(PREDICTION_CORNER)

@@ -156,14 +156,9 @@ def subcircuit_nets(path, name):
 def corner_header(corner, vdd, path):
     """Models, temperature and supply of a corner, for a run outside sign-off."""
     try:
-        cards = benches.corner_models(corner)
+        return benches.corner_header(corner, vdd, path, GENERATOR)
     except benches.BenchError as error:
         raise BenchError(str(error)) from None
-    lines = [f"* models of corner {corner.name} for {GENERATOR}: process {corner.process}, res {corner.res}, "
-             f"cap {corner.cap}", *cards, f".temp {number(corner.temp)}", f".param vdd={number(vdd)}"]
-    path = Path(path)
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def choose_run(args, specification):

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from artrim import benches, cells, ngspice, schematic, spec, trimcode
+from artrim.taptable import Figure
 
 GENERATOR = "artrim trim-bench"
 CELL = "trimbuf"
@@ -59,13 +60,6 @@ class Solution:
     taps: tuple
 
 
-@dataclass(frozen=True)
-class Figure:
-    name: str
-    value: float
-    where: str
-
-
 def end_codes():
     return trimcode.join_code(0, 0, 0), trimcode.join_code(END, END, END)
 
@@ -106,15 +100,9 @@ def choose_run(args, specification):
 def corner_header(corner, vdd, path):
     """Models, temperature and supply of a corner, for a run outside sign-off."""
     try:
-        cards = benches.corner_models(corner)
+        return benches.corner_header(corner, vdd, path, GENERATOR)
     except benches.BenchError as error:
         raise TrimError(str(error)) from None
-    lines = [f"* models of corner {corner.name} for {GENERATOR}: process {corner.process}, res {corner.res}, "
-             f"cap {corner.cap}", *cards, f".temp {benches.number(corner.temp)}",
-             f".param vdd={benches.number(vdd)}"]
-    path = Path(path)
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def read_levels(specification):

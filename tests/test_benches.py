@@ -314,12 +314,7 @@ def ngspice_output(folder, deck):
 def run_ngspice(folder, deck):
     output = ngspice_output(folder, deck)
     assert not [line for line in output.splitlines() if ngspice.ERROR.search(line)], output
-    printed = {}
-    for line in output.splitlines():
-        match = predictions.FIGURE_LINE.match(line)
-        if match:
-            printed[match[1]] = float(match[2])
-    return printed
+    return printed_figures(output)
 
 
 def known_loop_figures(case):
