@@ -10,8 +10,9 @@ open.
 
 Findings DR1 to DR12 keep the numbers of the Design review of the trimbuf plan.
 R2-1 is a case from a later review of the same plan. R3-1 to R3-5 come from
-its third round, the review of the changed calibration part, and R4-4 from
-its fourth, the review of the changes after the sized design was measured.
+its third round, the review of the changed calibration part, and R4-3 and
+R4-4 from its fourth, the review of the changes after the sized design was
+measured.
 
 The device tables, the input pair cell trimpair, the test row nfetrow and the
 test that holds spec.toml equal to the locked limits are built. The
@@ -312,6 +313,12 @@ Findings
        the headroom of the trim-current source at both read levels and the
        1.2 % limit on the change of I_L, sf and 1.62 V among them. The sf
        run of the headroom deck in `Trim current across the read levels`_.
+   * - R4-3
+     - A 10 us VDD ramp or a 1 us INP edge forward-biases the junctions for
+       microseconds.
+     - Serious
+     - The guide asks for a 1 ms ramp and a 10 us read change.
+     - The startup testbench, not built yet
    * - R4-4
      - CI on 2 cores. Sign-off was taken to load the whole library section,
        7.8 s, for every run. The calibration rows and their fault entries ask

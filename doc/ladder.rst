@@ -45,7 +45,10 @@ The circuit
 A long narrow pfet_01v8, MTRIMSOURCE, mirrors the 1 uA reference and drives
 the trim current I_L from VDD into the top of the coarse string. The string
 returns it into S, so that every tap sits a fixed voltage above the input
-pair's source and both body junctions stay reverse-biased at every code.
+pair's source and both body junctions stay reverse-biased at every code in
+steady state. The wells follow S only through the ladder, so a faster
+supply ramp or read-level change, such as a 10 us ramp or a step with a 1 us
+edge, forward-biases them for a few microseconds.
 
 The coarse string runs from S through a bottom segment of about 20 mV to tap
 0, and on through 16 step segments R to tap 16 at the top. Every tap k is

@@ -21,7 +21,7 @@ The block
      - Description
    * - VDD
      - supply
-     - 1.62 V to 1.98 V
+     - 1.62 V to 1.98 V, ramped up over 1 ms or longer
    * - VSS
      - supply
      - ground, substrate and guard rings
@@ -30,7 +30,8 @@ The block
      - 1.0 uA sunk to VSS by the row's bias source
    * - INP
      - input
-     - read level, 50 mV or 300 mV
+     - read level, 50 mV or 300 mV, moved from one to the other over 10 us
+       or longer
    * - INN
      - input
      - inverting input, tied to OUT at the row
@@ -118,7 +119,7 @@ Sign-off runs each of them at every corner.
      - range_mv, the smaller of the two directions of the offset change from
        the reference code to each end code over both read levels, and
        forward_mv, the largest source-to-body voltage of either input
-       device, signed
+       device at the operating points, signed
    * - supply
      - ``build/benches/supply.sp`` at 1.8 V, without load, at the reference
        code and both read levels
