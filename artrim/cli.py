@@ -154,7 +154,8 @@ def run_sizing(specification, folder, output, build):
         print(f"size:   {constraint.describe()}")
     for entry in result.bounds:
         print(f"size:   {entry}")
-    print(f"size: {result.evaluations} evaluations in {time.monotonic() - started:.0f} s")
+    print(f"size: {result.steps} optimiser steps, {result.evaluations} evaluations in "
+          f"{time.monotonic() - started:.0f} s")
     return 0
 
 

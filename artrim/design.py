@@ -107,7 +107,6 @@ def predictions_text(design, evaluation, result, specification, ladder, characte
         "miller_pf": design.capacitance * 1e12,
         "nulling_kohm": design.resistance * 1e-3,
         "span_mv": evaluation.span * 1e3,
-        "optimiser_steps": result.steps,
         "binding": [f"{constraint.name} at {constraint.where}" for constraint in result.binding],
         "at_bounds": result.bounds,
     }))

@@ -241,6 +241,13 @@ optimiser along another path, 37 steps in place of 34, and moved one phase
 margin in the fifth digit, 98.774 degrees in place of 98.773 at ss, 1.62 V,
 the all-LRS load and the 50 mV read. Every size stayed the same.
 
+The number of optimiser steps also depends on the OpenBLAS kernel that the
+processor selects. With OPENBLAS_CORETYPE set to Prescott, Sandybridge and
+Haswell, ``python -m artrim size`` took 34, 35 and 36 steps on one machine at
+commit 68d425c, and every size and prediction came out the same. The tool
+therefore prints the number of steps at the end of its run and leaves it out
+of ``design/predictions.toml``.
+
 The trim span covers 4.5 sigma of the predicted offset each way at every
 corner, and at least the trim_range row's 5 mV, divided by gmb/gm of the
 trimmed device. The tool keeps the largest over the corners.
